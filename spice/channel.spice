@@ -1,0 +1,8 @@
+* channel: the analog top, connecting the blocks
+.subckt channel col vint iref pd tm run rst_n code0 code1 code2 code3 code4 half cmp vdd vss
+Xbias iref pd nbias pbias ncas pcas ndac vdd vss bias
+Xamp col out code0 code1 code2 code3 code4 half run tm nbias pbias ncas pcas ndac vdd vss error_amp
+Xinj vint out col col run vdd vss injector
+Xint vint rst_n vdd vss integrator
+Xcmp out cmp tm vdd vss trim_cmp
+.ends channel
