@@ -1,8 +1,13 @@
 * channel: the analog top, connecting the blocks
-.subckt channel col vint iref pd tm run rst_n code0 code1 code2 code3 code4 half cmp vdd vss
+.subckt channel col vint cbot iref pd tm run int_rst_n code0 code1 code2 code3 code4 half cmp vdd vss
 Xbias iref pd nbias pbias ncas pcas ndac vdd vss bias
-Xamp col out code0 code1 code2 code3 code4 half run tm nbias pbias ncas pcas ndac vdd vss error_amp
+Xamp col out vint code0 code1 code2 code3 code4 half run tm nbias pbias ncas pcas ndac vdd vss error_amp
 Xinj vint out col col run vdd vss injector
-Xint vint rst_n vdd vss integrator
+Xint vint cbot int_rst_n vdd vss integrator
 Xcmp out cmp tm vdd vss trim_cmp
+
+* BUFFER N-WELL
+* The well of the injection buffer sits on vint. Its junction to the substrate is placed here
+* because the sign-off cell reader does not take the kit's ddnwpsub inside a cell.
+XDwell vint vss ddnwpsub w=3u l=10u
 .ends channel

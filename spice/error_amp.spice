@@ -1,15 +1,16 @@
 * error_amp: folded cascode with its input at ground, CS second stage, trim DAC
-.subckt error_amp col out code0 code1 code2 code3 code4 half run tm nbias pbias ncas pcas ndac vdd vss
+.subckt error_amp col out vint code0 code1 code2 code3 code4 half run tm nbias pbias ncas pcas ndac vdd vss
 
 * INPUT PAIR
-XMtail tail pbias vdd vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u   ; 1.0 uA
-XM1 fold1 col tail tail sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u   ; weak inversion, well on tail
-XM2 fold2 vss tail tail sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMtail tail pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=10 as=1.02p ad=1.02p ps=10.1u pd=10.1u   ; 1.0 uA, fingers as wide as the bias diode
+* Thick oxide on the column input: the thin-oxide pair tunnelled 2 pA (tt) to 11 pA (ff_hot) onto the column.
+XM1 fold1 col tail tail sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u   ; weak inversion, well on tail
+XM2 fold2 vss tail tail sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * FOLDING SINKS
 * 1.6 uA leaves about 1 uA in each cascode after the input and the DAC share.
-XM3 fold1 nbias vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XM4 fold2 nbias vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XM3 fold1 nbias vss vss sg13_lv_nmos w=8u l=1u ng=16 as=1.53p ad=1.53p ps=15.1u pd=15.1u
+XM4 fold2 nbias vss vss sg13_lv_nmos w=8u l=1u ng=16 as=1.53p ad=1.53p ps=15.1u pd=15.1u
 
 * NMOS CASCODES
 XM5 o1 ncas fold1 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -22,14 +23,18 @@ XM9 o1 pcas top1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XM10 mir pcas top2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * SECOND STAGE
-XM11 out o1 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 3 uA
-XM12 out pbias vdd vdd sg13_lv_pmos w=15u l=0.5u as=5.1p ad=5.1p ps=30.7u pd=30.7u
+XM11 out o1 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 2 uA
+XM12 out pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=20 as=1.87p ad=1.87p ps=18.5u pd=18.5u
 
 * COMPENSATION
-XCc o1 mz cap_cmim w=6.6u l=6.6u                  ; 65 fF
-XRz mz out vss rppd w=0.5u l=770u                      ; 0.4 MOhm
+* The nulling resistance is an NMOS with its gate on vint and its channel at the buffer gate, so it
+* sees the buffer's own Vsg and its conductance follows the photocurrent. The zero then tracks the
+* loop crossover from 10 pA to 100 nA, where a fixed Rz covers about one decade.
+XCc o1 mzt cap_cmim w=8.94u l=8.94u                  ; 120 fF
+XMzt mzt vint mz vss sg13_lv_nmos w=0.6u l=1.75u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRz mz out vss rppd w=0.5u l=96u                   ; 0.6 MOhm, floor of the nulling resistance
 * Cz goes into the mirror-side folding node, so its current reaches o1 with the sign of gm1.
-XCz col fold2 cap_cmim w=10u l=10u                 ; 150 fF
+XCz col fold2 cap_cmim w=25.82u l=25.82u              ; 1 pF
 
 * PRESET
 * While run and tm are both low the output is held at vdd, so the loop starts with the buffer off.

@@ -1,0 +1,51 @@
+* bench fixtures: photodiode, digital driver, reference mirror
+
+* BENCH PHOTODIODE
+* 20 GOhm is its zero-bias resistance at 70 C, kept at every temperature as the worst case.
+.subckt photodiode pix vss
+Cpd pix vss 50f
+Rpd pix vss 20G
+.ends photodiode
+
+* DIGITAL DRIVER
+.subckt driver in out vdd vss
+Rsrc in a 1k
+XI1 b a vdd vss sg13g2_inv_1
+XI2 out b vdd vss sg13g2_inv_2
+.ends driver
+
+* REFERENCE MIRROR
+* The diode leg runs from its own rail, so only the mirrored 100 nA is counted in the channel supply.
+.subckt reference iref vdd vref vss
+Iset dref vss 100n
+XMd dref dref vref vref sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo iref dref vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends reference
+
+* TESTER
+* Copies the searched code onto the fuse pins when done rises. flip inverts the LSB on the
+* pins afterwards, so a bench can read one trim step in operation.
+.subckt tester code0 code1 code2 code3 code4 done flip fuse0 fuse1 fuse2 fuse3 fuse4 vdd vss
+atin [code0 code1 code2 code3 code4 done flip] [c0 c1 c2 c3 c4 dn fl] tester_in
+.model tester_in adc_bridge in_low=0.45 in_high=0.65
+af0 c0 dn null null q0 q0n tester_ff
+af1 c1 dn null null q1 q1n tester_ff
+af2 c2 dn null null q2 q2n tester_ff
+af3 c3 dn null null q3 q3n tester_ff
+af4 c4 dn null null q4 q4n tester_ff
+.model tester_ff d_dff ic=0
+ax0 [q0 fl] q0x tester_xor
+.model tester_xor d_xor
+atout [q0x q1 q2 q3 q4] [f0a f1a f2a f3a f4a] tester_out
+.model tester_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
+XI0 f0n f0a vdd vss sg13g2_inv_1
+XO0 fuse0 f0n vdd vss sg13g2_inv_1
+XI1 f1n f1a vdd vss sg13g2_inv_1
+XO1 fuse1 f1n vdd vss sg13g2_inv_1
+XI2 f2n f2a vdd vss sg13g2_inv_1
+XO2 fuse2 f2n vdd vss sg13g2_inv_1
+XI3 f3n f3a vdd vss sg13g2_inv_1
+XO3 fuse3 f3n vdd vss sg13g2_inv_1
+XI4 f4n f4a vdd vss sg13g2_inv_1
+XO4 fuse4 f4n vdd vss sg13g2_inv_1
+.ends tester

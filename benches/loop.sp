@@ -1,0 +1,195 @@
+* loop: injection-loop phase margin, Tian probe in the buffer's drain wire
+.include $ROOT/benches/common/fixture.spice
+.include $ROOT/spice/pixel_column.spice
+.param iph=1n drop=0 vac=1 iac=0 vsel={vdd} b0=0 b1=0 b2=0 b3=0 b4=1
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vdd}
+Vref vref 0 {vdd}
+Vrow vrow 0 {vsel}
+
+* CHANNEL, BLOCK BY BLOCK
+* The blocks of channel are placed one by one, so that the probe can sit between the buffer's drain and the column.
+Xref iref vdd vref 0 reference
+Xbias iref pd nbias pbias ncas pcas ndac vdd 0 bias
+Xamp col out vint code0 code1 code2 code3 code4 half run tm nbias pbias ncas pcas ndac vdd 0 error_amp
+Xinj vint out col drain run vdd 0 injector
+Xint vint 0 int_rst_n vdd 0 integrator
+Xcmp out cmp tm vdd 0 trim_cmp
+XDwell vint 0 ddnwpsub w=3u l=10u
+
+* TIAN PROBE
+Vprobe drain col dc 0 ac {vac}
+Iprobe 0 col dc 0 ac {iac}
+
+* VINT HOLD
+* Open at every loop frequency. It only gives vint an operating point.
+Lhold vint hold 1e9
+Vhold hold 0 {vdd-drop}
+
+* PIXEL COLUMN
+Xcol col pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15
++ sel0 seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff
++ byp0 bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon 0 pixel_column
+Xpd0 pix0 0 photodiode
+Iph0 pix0 0 {iph}
+Xpd1 pix1 0 photodiode
+Xpd2 pix2 0 photodiode
+Xpd3 pix3 0 photodiode
+Xpd4 pix4 0 photodiode
+Xpd5 pix5 0 photodiode
+Xpd6 pix6 0 photodiode
+Xpd7 pix7 0 photodiode
+Xpd8 pix8 0 photodiode
+Xpd9 pix9 0 photodiode
+Xpd10 pix10 0 photodiode
+Xpd11 pix11 0 photodiode
+Xpd12 pix12 0 photodiode
+Xpd13 pix13 0 photodiode
+Xpd14 pix14 0 photodiode
+Xpd15 pix15 0 photodiode
+
+* STATIC CONTROLS
+Vhi hi 0 {vdd}
+Xdsel0 hi sel0 vrow 0 driver
+Xdseloff 0 seloff vrow 0 driver
+Xdbyp0 0 byp0 vddd 0 driver
+Xdbypon hi bypon vddd 0 driver
+Xdpd 0 pd vddd 0 driver
+Xdrun hi run vddd 0 driver
+Xdrst hi int_rst_n vddd 0 driver
+Xdtm 0 tm vddd 0 driver
+Xdhalf 0 half vddd 0 driver
+Vc0 c0in 0 {b0*vdd}
+Vc1 c1in 0 {b1*vdd}
+Vc2 c2in 0 {b2*vdd}
+Vc3 c3in 0 {b3*vdd}
+Vc4 c4in 0 {b4*vdd}
+Xdc0 c0in code0 vddd 0 driver
+Xdc1 c1in code1 vddd 0 driver
+Xdc2 c2in code2 vddd 0 driver
+Xdc3 c3in code3 vddd 0 driver
+Xdc4 c4in code4 vddd 0 driver
+
+.control
+set num_threads=1
+let pm_1p = 180
+let pm_100n = 180
+let pm_sweep = 180
+
+* TRIM
+* The same successive approximation as the logic, run on the closed loop at 1 nA, so every
+* point is measured at the trim this corner would get.
+alterparam iph = 1n
+foreach bit b4 b3 b2 b1 b0
+  alterparam $bit = 1
+  reset
+  op
+  if v(col) < 0
+    alterparam $bit = 0
+  end
+end
+
+* 1 pA at the top, middle and bottom of the swing, 100 nA at the top and middle,
+* and the decades between at the middle.
+foreach ip 1p 100n 10p 100p 1n 10n
+  foreach pos 0 0.2 0.4
+    let ipv = $ip
+    let posv = $pos
+    let wanted = 1
+    if ipv > 50e-9
+      if posv > 0.3
+        let wanted = 0
+      end
+    end
+    if ipv > 2e-12
+      if ipv < 50e-9
+        if abs(posv - 0.2) > 0.01
+          let wanted = 0
+        end
+      end
+    end
+    if wanted > 0
+      alterparam iph = $ip
+      alterparam drop = $pos
+      alterparam vac = 1
+      alterparam iac = 0
+      reset
+      op
+      set vphop = "$&v(col)"
+      set gateop = "$&v(xinj.gate)"
+      set supplyop = "$&v(vdd)"
+      ac dec 20 1 1e10
+      set voltplot = $curplot
+      alterparam vac = 0
+      alterparam iac = 1
+      reset
+      ac dec 20 1 1e10
+      let b = {$voltplot}.v(col)
+      let c = i(vprobe)
+      let tv = -(b+1)/b
+      let ti = -c/(c+1)
+      let loopgain = (tv*ti-1)/(tv+ti+2)
+      let mag = db(loopgain)
+      let phase = 180/pi*cph(loopgain)
+      let vph = $vphop
+      let gate = $gateop
+      let supply = $supplyop
+      let fc = -1
+      meas ac fc when mag=0 fall=1 from=100
+
+* Every unity crossing above the 5 Hz resonance of the hold inductor with Cint counts, so a
+* peak above 0 dB past the first crossover is judged too.
+      let pm = 0
+      if fc > 0
+        let pm = 360
+        let k = 1
+        while k < 9
+          let fk = -1
+          meas ac fk when mag=0 cross=$&k from=100
+          if fk > 0
+            meas ac phk find phase at=fk
+            let margin = 180 + phk
+            let margin = margin - 360*floor((margin+180)/360)
+            if margin < pm
+              let pm = margin
+            end
+          end
+          let k = k + 1
+        end
+      end
+
+* A point whose column is more than 5 mV off or whose gate sits on a rail has no loop to measure.
+      if abs(vph) > 5e-3
+        let pm = 0
+      end
+      if gate > supply - 0.02
+        let pm = 0
+      end
+      if gate < 0.02
+        let pm = 0
+      end
+      echo "point $ip at vdd-$pos: vph $&vph V gate $&gate V fc $&fc Hz pm $&pm deg"
+      if ipv < 2e-12
+        if pm < pm_1p
+          let pm_1p = pm
+        end
+      end
+      if ipv > 50e-9
+        if pm < pm_100n
+          let pm_100n = pm
+        end
+      end
+      if pm < pm_sweep
+        let pm_sweep = pm
+      end
+    end
+  end
+end
+
+echo "pm_1p = $&pm_1p"
+echo "pm_100n = $&pm_100n"
+echo "pm_sweep_min = $&pm_sweep"
+.endc
+.end

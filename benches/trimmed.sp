@@ -1,0 +1,119 @@
+* trimmed: pixel bias at 50 pA and 50 nA after the channel's own trim search
+.include $ROOT/benches/common/fixture.spice
+.include $ROOT/spice/pixel_column.spice
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/common/ctrl_cosim.spice
+.param vsel={vdd}
+.model ctrl_logic d_cosim simulation="$ROOT/build/cosim/channel_ctrl.so"
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vdd}
+Vref vref 0 {vdd}
+Vrow vrow 0 {vsel}
+
+* CHANNEL
+Xref iref vdd vref 0 reference
+Xch col vint cbot iref pd tm run int_rst_n code0 code1 code2 code3 code4 half cmp vdd 0 channel
+Vcbot cbot 0 0
+
+* PIXEL COLUMN
+Xcol col pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15
++ sel0 seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff
++ byp0 bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon 0 pixel_column
+Xpd0 pix0 0 photodiode
+Iph0 pix0 0 pwl(0 50p 2.6m 50p 2.60001m 50n)
+Xpd1 pix1 0 photodiode
+Iph1 pix1 0 100n
+Xpd2 pix2 0 photodiode
+Iph2 pix2 0 100n
+Xpd3 pix3 0 photodiode
+Iph3 pix3 0 100n
+Xpd4 pix4 0 photodiode
+Iph4 pix4 0 100n
+Xpd5 pix5 0 photodiode
+Iph5 pix5 0 100n
+Xpd6 pix6 0 photodiode
+Iph6 pix6 0 100n
+Xpd7 pix7 0 photodiode
+Iph7 pix7 0 100n
+Xpd8 pix8 0 photodiode
+Iph8 pix8 0 100n
+Xpd9 pix9 0 photodiode
+Iph9 pix9 0 100n
+Xpd10 pix10 0 photodiode
+Iph10 pix10 0 100n
+Xpd11 pix11 0 photodiode
+Iph11 pix11 0 100n
+Xpd12 pix12 0 photodiode
+Iph12 pix12 0 100n
+Xpd13 pix13 0 photodiode
+Iph13 pix13 0 100n
+Xpd14 pix14 0 photodiode
+Iph14 pix14 0 100n
+Xpd15 pix15 0 photodiode
+Iph15 pix15 0 100n
+
+* ROW DRIVERS
+Vhi hi 0 {vdd}
+Xdsel0 hi sel0 vrow 0 driver
+Xdseloff 0 seloff vrow 0 driver
+Xdbyp0 0 byp0 vddd 0 driver
+Xdbypon hi bypon vddd 0 driver
+
+* LOGIC AND TESTER
+Vclk clkin 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+Xdclk clkin clk vddd 0 driver
+Vrstn rstnin 0 pwl(0 0 3u 0 3.002u {vdd})
+Xdrstn rstnin rst_n vddd 0 driver
+Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
+Xdpd pdin pd vddd 0 driver
+Vtm tmin 0 pwl(0 0 10u 0 10.002u {vdd} 560u {vdd} 560.002u 0)
+Xdtm tmin tm vddd 0 driver
+Vrst rstin 0 pwl(0 0 800u 0 800.002u {vdd} 2.55m {vdd} 2.55001m 0 2.65m 0 2.65001m {vdd})
+Xdrst rstin int_rst_n vddd 0 driver
+Vflip flipin 0 pwl(0 0 1.8m 0 1.80001m {vdd} 2.5m {vdd} 2.50001m 0)
+Xdflip flipin flip vddd 0 driver
+Xctrl clk rst_n pd tm cmp fuse0 fuse1 fuse2 fuse3 fuse4 code0 code1 code2 code3 code4 half run done vddd 0 ctrl_cosim
+Xtester code0 code1 code2 code3 code4 done flip fuse0 fuse1 fuse2 fuse3 fuse4 vddd 0 tester
+
+.control
+set num_threads=1
+save v(col) v(vint) v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+tran 1u 2.665m
+
+* CODE FOUND
+let bit0 = v(code0)[length(v(code0))-1] > v(vdd)[0]/2
+let bit1 = v(code1)[length(v(code1))-1] > v(vdd)[0]/2
+let bit2 = v(code2)[length(v(code2))-1] > v(vdd)[0]/2
+let bit3 = v(code3)[length(v(code3))-1] > v(vdd)[0]/2
+let bit4 = v(code4)[length(v(code4))-1] > v(vdd)[0]/2
+let code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4
+meas tran tdone when v(done)=0.6 rise=1
+
+* 50 PA, TRIMMED AND WITH THE LSB FLIPPED
+meas tran vtrim avg v(col) from=1.3m to=1.8m
+meas tran vflip avg v(col) from=2.2m to=2.5m
+let slope = (vflip - vtrim)/(1 - 2*bit0)
+let residual = vtrim/abs(slope)
+let untrimmed = (vtrim + (16 - code)*slope)*1e3
+let vph_50p = abs(vtrim)*1e3
+
+* 50 NA OVER THE SWING
+let top = v(vdd)[0] - 0.05
+let bottom = v(vdd)[0] - 0.35
+meas tran t1 when v(vint)=$&top fall=1 from=2.65m
+meas tran t2 when v(vint)=$&bottom fall=1 from=2.65m
+meas tran vmax max v(col) from=t1 to=t2
+meas tran vmin min v(col) from=t1 to=t2
+let vph_50n = max(abs(vmax), abs(vmin))*1e3
+
+echo "code = $&code"
+echo "done_us = $&tdone"
+echo "step_mv = $&slope"
+echo "trim_residual_steps = $&residual"
+echo "vos_untrimmed_mv = $&untrimmed"
+echo "vph_50p = $&vph_50p"
+echo "vph_50n = $&vph_50n"
+.endc
+.end

@@ -1,0 +1,103 @@
+* wake: wake-up from power-down at 1 nA, after the channel's own trim search
+.include $ROOT/benches/common/fixture.spice
+.include $ROOT/spice/pixel_column.spice
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/common/ctrl_cosim.spice
+.param vsel={vdd}
+.model ctrl_logic d_cosim simulation="$ROOT/build/cosim/channel_ctrl.so"
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vdd}
+Vref vref 0 {vdd}
+Vrow vrow 0 {vsel}
+
+* CHANNEL
+Xref iref vdd vref 0 reference
+Xch col vint cbot iref pd tm run int_rst_n code0 code1 code2 code3 code4 half cmp vdd 0 channel
+Vcbot cbot 0 0
+
+* PIXEL COLUMN
+Xcol col pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15
++ sel0 seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff
++ byp0 bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon 0 pixel_column
+Xpd0 pix0 0 photodiode
+Iph0 pix0 0 1n
+Xpd1 pix1 0 photodiode
+Iph1 pix1 0 100n
+Xpd2 pix2 0 photodiode
+Iph2 pix2 0 100n
+Xpd3 pix3 0 photodiode
+Iph3 pix3 0 100n
+Xpd4 pix4 0 photodiode
+Iph4 pix4 0 100n
+Xpd5 pix5 0 photodiode
+Iph5 pix5 0 100n
+Xpd6 pix6 0 photodiode
+Iph6 pix6 0 100n
+Xpd7 pix7 0 photodiode
+Iph7 pix7 0 100n
+Xpd8 pix8 0 photodiode
+Iph8 pix8 0 100n
+Xpd9 pix9 0 photodiode
+Iph9 pix9 0 100n
+Xpd10 pix10 0 photodiode
+Iph10 pix10 0 100n
+Xpd11 pix11 0 photodiode
+Iph11 pix11 0 100n
+Xpd12 pix12 0 photodiode
+Iph12 pix12 0 100n
+Xpd13 pix13 0 photodiode
+Iph13 pix13 0 100n
+Xpd14 pix14 0 photodiode
+Iph14 pix14 0 100n
+Xpd15 pix15 0 photodiode
+Iph15 pix15 0 100n
+
+* ROW DRIVERS
+Vhi hi 0 {vdd}
+Xdsel0 hi sel0 vrow 0 driver
+Xdseloff 0 seloff vrow 0 driver
+Xdbyp0 0 byp0 vddd 0 driver
+Xdbypon hi bypon vddd 0 driver
+
+* LOGIC AND TESTER
+* pd falls 20 ns after a rising clock edge, the worst phase for the wake sequencer.
+Vclk clkin 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+Xdclk clkin clk vddd 0 driver
+Vrstn rstnin 0 pwl(0 0 3u 0 3.002u {vdd})
+Xdrstn rstnin rst_n vddd 0 driver
+Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.002u 0 700u 0 700.002u {vdd} 750.52u {vdd} 750.522u 0)
+Xdpd pdin pd vddd 0 driver
+Vtm tmin 0 pwl(0 0 10u 0 10.002u {vdd} 560u {vdd} 560.002u 0)
+Xdtm tmin tm vddd 0 driver
+Vrst rstin 0 pwl(0 0 600u 0 600.002u {vdd} 700u {vdd} 700.002u 0 750.52u 0 750.522u {vdd})
+Xdrst rstin int_rst_n vddd 0 driver
+Xctrl clk rst_n pd tm cmp fuse0 fuse1 fuse2 fuse3 fuse4 code0 code1 code2 code3 code4 half run done vddd 0 ctrl_cosim
+Xtester code0 code1 code2 code3 code4 done 0 fuse0 fuse1 fuse2 fuse3 fuse4 vddd 0 tester
+
+.control
+set num_threads=1
+save v(col) v(vint) v(vdd) i(vcbot) v(pd)
+tran 1u 850u
+
+* Wake-up ends when the column is last outside 2 mV and the injected current last outside 3% of 1 nA.
+meas tran tpd when v(pd)=0.6 fall=2
+let tcol_high = tpd
+let tcol_low = tpd
+let tcur_high = tpd
+let tcur_low = tpd
+meas tran tcol_high when v(col)=2m cross=last from=tpd
+meas tran tcol_low when v(col)=-2m cross=last from=tpd
+meas tran tcur_high when i(vcbot)=-1.03n cross=last from=tpd
+meas tran tcur_low when i(vcbot)=-0.97n cross=last from=tpd
+let wake = (max(max(tcol_high, tcol_low), max(tcur_high, tcur_low)) - tpd)*1e6
+meas tran colpeak max v(col) from=tpd to=850u
+meas tran vph_end avg v(col) from=820u to=850u
+let col_peak_mv = colpeak*1e3
+echo "wake_us = $&wake"
+echo "col_peak_mv = $&col_peak_mv"
+let vph_end = vph_end*1e3
+echo "vph_after_wake_mv = $&vph_end"
+.endc
+.end
