@@ -3,14 +3,13 @@
 .include $ROOT/spice/pixel_column.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/common/ctrl_cosim.spice
-.param vsel={vdd}
 .model ctrl_logic d_cosim simulation="$ROOT/build/cosim/channel_ctrl.so"
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Vref vref 0 {vdd}
-Vrow vrow 0 {vsel}
+Xrail vrow vddd 0 rowrail
 
 * CHANNEL
 Xref iref vdd vref 0 reference
@@ -62,8 +61,12 @@ Xdbyp0 0 byp0 vddd 0 driver
 Xdbypon hi bypon vddd 0 driver
 
 * LOGIC AND TESTER
-Vclk clkin 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-Xdclk clkin clk vddd 0 driver
+* The clock reaches only the logic, so it is made in the digital domain. Rising edges fall at 0.5 us
+* past every microsecond.
+Vosc osc 0 0
+aclock osc clk clock_source
+.model clock_source d_osc(cntl_array=[-1 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n)
 Vrstn rstnin 0 pwl(0 0 3u 0 3.002u {vdd})
 Xdrstn rstnin rst_n vddd 0 driver
 Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)

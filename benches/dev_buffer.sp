@@ -42,9 +42,9 @@ set num_threads=1
 set sizes = ( w05l8 w05l2 w1l4 w2l2 w022l10 w022l6 w022l3 )
 
 * VSG FOR A GIVEN DRAIN CURRENT
-* The sweep keeps the gate between the rails. Vsg is read where log(Id) crosses
-* the target on the way down from high Vsg, because GIDL and tunnelling make
-* Id rise again once the gate is above vint. A target that the drain never
+* The sweeps run the gate from vdd down to about ground. Vsg is read where
+* log(Id) crosses the target on the way down from high Vsg, because GIDL and
+* tunnelling make Id rise again once the gate is above vint. A target that the drain never
 * goes below, or never reaches, is reported as unreachable.
 foreach swing 0 1
   if $swing = 0

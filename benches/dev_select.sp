@@ -1,27 +1,27 @@
 dev_select: pixel select and bypass switches, gate current, Ron and off leakage
 
 * PROBE
-* Three copies of one switch. The first has both ends at 0 V, so its gate
+* Four copies of one switch. The first has both ends at 0 V, so its gate
 * current can be read at each end. The second has its pixel end 1 mV below the
 * column for Ron. The third is off with the column 1.5 mV above the pixel, and
 * the fourth is off with the column 1.5 mV below it.
-.subckt switch_probe gate w=0.2u
-XG col_g gate pix_g 0 sg13_lv_nmos w={w} l=0.13u
+.subckt switch_probe gate w=0.2u l=0.13u
+XG col_g gate pix_g 0 sg13_lv_nmos w={w} l={l}
 + as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
 Vcolg col_g 0 0
 Vpixg pix_g 0 0
 
-XR col_r gate pix_r 0 sg13_lv_nmos w={w} l=0.13u
+XR col_r gate pix_r 0 sg13_lv_nmos w={w} l={l}
 + as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
 Vcolr col_r 0 0
 Vpixr pix_r 0 -1m
 
-XP col_p 0 pix_p 0 sg13_lv_nmos w={w} l=0.13u
+XP col_p 0 pix_p 0 sg13_lv_nmos w={w} l={l}
 + as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
 Vcolp col_p 0 1.5m
 Vpixp pix_p 0 0
 
-XN col_n 0 pix_n 0 sg13_lv_nmos w={w} l=0.13u
+XN col_n 0 pix_n 0 sg13_lv_nmos w={w} l={l}
 + as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
 Vcoln col_n 0 -1.5m
 Vpixn pix_n 0 0
@@ -36,6 +36,8 @@ X_w03 sel switch_probe w=0.3u
 X_w05 sel switch_probe w=0.5u
 X_w1 sel switch_probe w=1u
 X_w2 sel switch_probe w=2u
+X_w02l03 sel switch_probe w=0.2u l=0.3u
+X_w02l05 sel switch_probe w=0.2u l=0.5u
 
 * UNSELECTED PIXEL
 * Select 0.2 um off, bypass 0.5 um on at vdd, 100 nA of photocurrent and the
@@ -56,7 +58,7 @@ Xu_minus colminus vdd unselected_pixel
 
 .control
 set num_threads=1
-set sizes = ( w015 w02 w03 w05 w1 w2 )
+set sizes = ( w015 w02 w03 w05 w1 w2 w02l03 w02l05 )
 
 * OFF LEAKAGE AND THE UNSELECTED PIXEL
 * Currents in pA, positive from the column into the pixel.

@@ -2,13 +2,14 @@
 .include $ROOT/benches/common/fixture.spice
 .include $ROOT/spice/pixel_column.spice
 .include $ROOT/spice/channel.spice
-.param iph=50p trel=300u tstop=8.6m vsel={vdd}
+.include $ROOT/benches/common/ctrl_cosim.spice
+.model ctrl_logic d_cosim simulation="$ROOT/build/cosim/channel_ctrl.so"
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Vref vref 0 {vdd}
-Vrow vrow 0 {vsel}
+Xrail vrow vddd 0 rowrail
 
 * CHANNEL
 Xref iref vdd vref 0 reference
@@ -20,7 +21,7 @@ Xcol col pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix
 + sel0 seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff
 + byp0 bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon 0 pixel_column
 Xpd0 pix0 0 photodiode
-Iph0 pix0 0 {iph}
+Iph0 pix0 0 pwl(0 50n 720u 50n 720.01u 50p 11m 50p 11.00001m 1p)
 Xpd1 pix1 0 photodiode
 Iph1 pix1 0 100n
 Xpd2 pix2 0 photodiode
@@ -52,64 +53,63 @@ Iph14 pix14 0 100n
 Xpd15 pix15 0 photodiode
 Iph15 pix15 0 100n
 
-* ROW AND CONTROL DRIVERS
+* ROW DRIVERS
 Vhi hi 0 {vdd}
 Xdsel0 hi sel0 vrow 0 driver
 Xdseloff 0 seloff vrow 0 driver
 Xdbyp0 0 byp0 vddd 0 driver
 Xdbypon hi bypon vddd 0 driver
-Vpd pdin 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
-Xdpd pdin pd vddd 0 driver
-Vrun runin 0 pwl(0 0 8u 0 8.001u {vdd})
-Xdrun runin run vddd 0 driver
-Vrst rstin 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
-Xdrst rstin int_rst_n vddd 0 driver
-Xdtm 0 tm vddd 0 driver
-Xdhalf 0 half vddd 0 driver
 
-* TRIM CODE
-* Code 17 centres the amplifier's own offset at tt. A few mV left here moves the current only through 20 GOhm.
-Xdc0 hi code0 vddd 0 driver
-Xdc1 0 code1 vddd 0 driver
-Xdc2 0 code2 vddd 0 driver
-Xdc3 0 code3 vddd 0 driver
-Xdc4 hi code4 vddd 0 driver
+* LOGIC AND TESTER
+* The clock reaches only the logic, so it is made in the digital domain. Rising edges fall at 0.5 us
+* past every microsecond. The tester stops it once run is up, because the logic has nothing left to
+* do and each edge would cost the millisecond phases a timepoint.
+Vosc osc 0 pwl(0 0 600u 0 600.01u 1)
+aclock osc clk clock_source
+.model clock_source d_osc(cntl_array=[0 1] freq_array=[1e6 1] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n)
+Vrstn rstnin 0 pwl(0 0 3u 0 3.002u {vdd})
+Xdrstn rstnin rst_n vddd 0 driver
+Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
+Xdpd pdin pd vddd 0 driver
+Vtm tmin 0 pwl(0 0 10u 0 10.002u {vdd} 560u {vdd} 560.002u 0)
+Xdtm tmin tm vddd 0 driver
+Vrst rstin 0 pwl(0 0 700u 0 700.002u {vdd} 720u {vdd} 720.002u 0 1000u 0 1000.002u {vdd}
++ 11m {vdd} 11.00001m 0 12m 0 12.00001m {vdd})
+Xdrst rstin int_rst_n vddd 0 driver
+Xctrl clk rst_n pd tm cmp fuse0 fuse1 fuse2 fuse3 fuse4 code0 code1 code2 code3 code4 half run done vddd 0 ctrl_cosim
+Xtester code0 code1 code2 code3 code4 done 0 fuse0 fuse1 fuse2 fuse3 fuse4 vddd 0 tester
 
 .control
 set num_threads=1
 save v(vint) v(col) i(vcbot) v(vdd)
+tran 10u 34m
+* The window starts 20 mV below vdd, clear of the reset switch's pedestal, and ends at the bottom
+* of the 0.4 V swing.
+let top = v(vdd)[0] - 0.02
+let bottom = v(vdd)[0] - 0.4
 
-* 50 pA
-tran 10u 8.6m
-let top = v(vdd)[0] - 0.01
-let bottom = v(vdd)[0] - 0.39
-meas tran t1 when v(vint)=$&top fall=1
-meas tran t2 when v(vint)=$&bottom fall=1
+* 50 NA
+meas tran t1 when v(vint)=$&top fall=1 from=700u
+meas tran t2 when v(vint)=$&bottom fall=1 from=700u
 meas tran q integ i(vcbot) from=t1 to=t2
-let ierr = abs(-q/(50e-12*(t2-t1)) - 1)*100
-meas tran vph_50p avg v(col) from=t1 to=t2
-echo "ierr_50p = $&ierr"
+let ierr_50n = abs(-q/(50e-9*(t2-t1)) - 1)*100
 
-* 50 nA
-alterparam iph=50n
-alterparam trel=60u
-reset
-tran 10n 70u
-let top = v(vdd)[0] - 0.01
-let bottom = v(vdd)[0] - 0.39
-meas tran t1 when v(vint)=$&top fall=1
-meas tran t2 when v(vint)=$&bottom fall=1
-meas tran q integ i(vcbot) from=t1 to=t2
-let ierr = abs(-q/(50e-9*(t2-t1)) - 1)*100
-echo "ierr_50n = $&ierr"
+* 50 PA
+meas tran t3 when v(vint)=$&top fall=1 from=1000u
+meas tran t4 when v(vint)=$&bottom fall=1 from=1000u
+meas tran q2 integ i(vcbot) from=t3 to=t4
+let ierr_50p = abs(-q2/(50e-12*(t4-t3)) - 1)*100
+meas tran vph avg v(col) from=t3 to=t4
+let vph_50p_mv = vph*1e3
 
-* 1 pA
-alterparam iph=1p
-alterparam trel=2m
-reset
-tran 100u 22m
-meas tran q integ i(vcbot) from=2.5m to=22m
-let ierr = abs(-q/(1e-12*19.5e-3) - 1)*100
-echo "ierr_1p = $&ierr"
+* 1 PA, OVER 20 MS AT THE TOP OF THE SWING
+meas tran q3 integ i(vcbot) from=14m to=34m
+let ierr_1p = abs(-q3/(1e-12*20e-3) - 1)*100
+
+echo "ierr_50n = $&ierr_50n"
+echo "ierr_50p = $&ierr_50p"
+echo "ierr_1p = $&ierr_1p"
+echo "vph_inject_50p_mv = $&vph_50p_mv"
 .endc
 .end

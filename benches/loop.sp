@@ -1,13 +1,13 @@
 * loop: injection-loop phase margin, Tian probe in the buffer's drain wire
 .include $ROOT/benches/common/fixture.spice
 .include $ROOT/spice/pixel_column.spice
-.param iph=1n drop=0 vac=1 iac=0 vsel={vdd} b0=0 b1=0 b2=0 b3=0 b4=1
+.param iph=1n drop=0 vac=1 iac=0 b0=0 b1=0 b2=0 b3=0 b4=1
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Vref vref 0 {vdd}
-Vrow vrow 0 {vsel}
+Xrail vrow vddd 0 rowrail
 
 * CHANNEL, BLOCK BY BLOCK
 * The blocks of channel are placed one by one, so that the probe can sit between the buffer's drain and the column.
@@ -77,6 +77,17 @@ set num_threads=1
 let pm_1p = 180
 let pm_100n = 180
 let pm_sweep = 180
+
+* Loop variables are made here, in the constant plot, so that they outlive every analysis.
+let ipv = 0
+let posv = 0
+let wanted = 0
+let vph = 0
+let gate = 0
+let supply = 0
+let pm = 0
+let k = 0
+let margin = 0
 
 * TRIM
 * The same successive approximation as the logic, run on the closed loop at 1 nA, so every

@@ -2,13 +2,12 @@
 .include $ROOT/benches/common/fixture.spice
 .include $ROOT/spice/pixel_column.spice
 .include $ROOT/spice/channel.spice
-.param vsel={vdd}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Vref vref 0 {vdd}
-Vrow vrow 0 {vsel}
+Xrail vrow vddd 0 rowrail
 
 * CHANNEL
 Xref iref vdd vref 0 reference

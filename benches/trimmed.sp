@@ -3,14 +3,13 @@
 .include $ROOT/spice/pixel_column.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/common/ctrl_cosim.spice
-.param vsel={vdd}
 .model ctrl_logic d_cosim simulation="$ROOT/build/cosim/channel_ctrl.so"
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Vref vref 0 {vdd}
-Vrow vrow 0 {vsel}
+Xrail vrow vddd 0 rowrail
 
 * CHANNEL
 Xref iref vdd vref 0 reference
@@ -62,8 +61,13 @@ Xdbyp0 0 byp0 vddd 0 driver
 Xdbypon hi bypon vddd 0 driver
 
 * LOGIC AND TESTER
-Vclk clkin 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-Xdclk clkin clk vddd 0 driver
+* The clock reaches only the logic, so it is made in the digital domain. Rising edges fall at 0.5 us
+* past every microsecond. The tester stops it once run is up, because the logic has nothing left to
+* do and each edge would cost the millisecond phases a timepoint.
+Vosc osc 0 pwl(0 0 600u 0 600.01u 1)
+aclock osc clk clock_source
+.model clock_source d_osc(cntl_array=[0 1] freq_array=[1e6 1] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n)
 Vrstn rstnin 0 pwl(0 0 3u 0 3.002u {vdd})
 Xdrstn rstnin rst_n vddd 0 driver
 Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
@@ -83,11 +87,11 @@ save v(col) v(vint) v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 tran 1u 2.665m
 
 * CODE FOUND
-let bit0 = v(code0)[length(v(code0))-1] > v(vdd)[0]/2
-let bit1 = v(code1)[length(v(code1))-1] > v(vdd)[0]/2
-let bit2 = v(code2)[length(v(code2))-1] > v(vdd)[0]/2
-let bit3 = v(code3)[length(v(code3))-1] > v(vdd)[0]/2
-let bit4 = v(code4)[length(v(code4))-1] > v(vdd)[0]/2
+let bit0 = floor(v(code0)[length(v(code0))-1]/v(vdd)[0] + 0.5)
+let bit1 = floor(v(code1)[length(v(code1))-1]/v(vdd)[0] + 0.5)
+let bit2 = floor(v(code2)[length(v(code2))-1]/v(vdd)[0] + 0.5)
+let bit3 = floor(v(code3)[length(v(code3))-1]/v(vdd)[0] + 0.5)
+let bit4 = floor(v(code4)[length(v(code4))-1]/v(vdd)[0] + 0.5)
 let code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4
 meas tran tdone when v(done)=0.6 rise=1
 
@@ -109,8 +113,10 @@ meas tran vmin min v(col) from=t1 to=t2
 let vph_50n = max(abs(vmax), abs(vmin))*1e3
 
 echo "code = $&code"
-echo "done_us = $&tdone"
-echo "step_mv = $&slope"
+let done_us = tdone*1e6
+echo "done_us = $&done_us"
+let step_mv = slope*1e3
+echo "step_mv = $&step_mv"
 echo "trim_residual_steps = $&residual"
 echo "vos_untrimmed_mv = $&untrimmed"
 echo "vph_50p = $&vph_50p"

@@ -3,14 +3,13 @@
 .include $ROOT/spice/pixel_column.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/common/ctrl_cosim.spice
-.param vsel={vdd}
 .model ctrl_logic d_cosim simulation="$ROOT/build/cosim/channel_ctrl.so"
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Vref vref 0 {vdd}
-Vrow vrow 0 {vsel}
+Xrail vrow vddd 0 rowrail
 
 * CHANNEL
 Xref iref vdd vref 0 reference
@@ -62,11 +61,15 @@ Xdbyp0 0 byp0 vddd 0 driver
 Xdbypon hi bypon vddd 0 driver
 
 * LOGIC AND TESTER
-* pd falls 20 ns after a rising clock edge, the worst phase for the wake sequencer.
-Vclk clkin 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-Xdclk clkin clk vddd 0 driver
+* The clock reaches only the logic, so it is made in the digital domain. Rising edges fall at 0.5 us
+* past every microsecond.
+Vosc osc 0 0
+aclock osc clk clock_source
+.model clock_source d_osc(cntl_array=[-1 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n)
 Vrstn rstnin 0 pwl(0 0 3u 0 3.002u {vdd})
 Xdrstn rstnin rst_n vddd 0 driver
+* pd falls 20 ns after a rising clock edge, the worst phase for the wake sequencer.
 Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.002u 0 700u 0 700.002u {vdd} 750.52u {vdd} 750.522u 0)
 Xdpd pdin pd vddd 0 driver
 Vtm tmin 0 pwl(0 0 10u 0 10.002u {vdd} 560u {vdd} 560.002u 0)

@@ -28,9 +28,9 @@ XMp3 pcas pcas vdd vdd sg13_lv_pmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd
 XMpoff3 pcas pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * TRIM DAC BIAS
-* Same length as the DAC units, so the 7 nA LSB tracks the reference and not the short-channel Vth.
+* Same length as the DAC units, so the 6 nA LSB tracks the reference and not the short-channel Vth.
 XMp4 ndac pbias vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMn4 ndac ndac vss vss sg13_lv_nmos w=7u l=6.5u ng=14 as=2.38p ad=2.38p ps=16.7u pd=16.7u   ; fourteen LSB fingers
+XMn4 ndac ndac vss vss sg13_lv_nmos w=8.5u l=6.5u ng=17 as=2.89p ad=2.89p ps=19.8u pd=19.8u   ; seventeen LSB fingers, 1.25 mV a step at 27 C
 XMnoff4 ndac pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * WIRE LOADS

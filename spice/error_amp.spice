@@ -32,6 +32,12 @@ XM12 out pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=20 as=1.87p ad=1.87p ps=18.5
 * loop crossover from 10 pA to 100 nA, where a fixed Rz covers about one decade.
 XCc o1 mzt cap_cmim w=8.94u l=8.94u                  ; 120 fF
 XMzt mzt vint mz vss sg13_lv_nmos w=0.6u l=1.75u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* In trim mode the output crosses mid-rail open loop with vint at vdd, where the tracking device would
+* turn off and leave the amplifier uncompensated. A switch shorts it while tm is high.
+XMtn mzt tm mz vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMtp mzt tmb mz vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMtip tmb tm vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMtin tmb tm vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XRz mz out vss rppd w=0.5u l=96u                   ; 0.6 MOhm, floor of the nulling resistance
 * Cz goes into the mirror-side folding node, so its current reaches o1 with the sign of gm1.
 XCz col fold2 cap_cmim w=25.82u l=25.82u              ; 1 pF
@@ -50,7 +56,7 @@ XMpout out presetb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * TRIM DAC
 * Binary sinks of equal fingers (narrow-width Vth shift breaks width scaling), steered between the folding nodes. A set bit pulls from fold1, which moves
 * the output down. The half cell pulls from fold2 while half is high, half an LSB the other way.
-XMd0 d0 ndac vss vss sg13_lv_nmos w=0.5u l=6.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; LSB finger, 7 nA
+XMd0 d0 ndac vss vss sg13_lv_nmos w=0.5u l=6.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; LSB finger, 6 nA
 XMd1 d1 ndac vss vss sg13_lv_nmos w=1u l=6.5u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMd2 d2 ndac vss vss sg13_lv_nmos w=2u l=6.5u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMd3 d3 ndac vss vss sg13_lv_nmos w=4u l=6.5u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u

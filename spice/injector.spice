@@ -6,8 +6,10 @@ XMrp runb run vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XMrn runb run vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * BUFFER
-* Long and narrow with its n-well on vint: no body effect at the bottom of the swing, little DIBL at the top.
-XMbuf drain gate vint vint sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Narrow and long with its n-well on vint: no body effect at the bottom of the swing, little DIBL
+* at the top, and 0.9 pA of gate tunnelling into the drain at ff_hot. It needs the gate floor at 0.10 V
+* for 50 nA at ss_cold with vint at the bottom.
+XMbuf drain gate vint vint sg13_lv_pmos w=0.22u l=6u as=0.075p ad=0.075p ps=1.12u pd=1.12u
 
 * GATE SWITCH
 XMgn out run gate vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -2,11 +2,13 @@
 + code0 code1 code2 code3 code4 half run done vdd vss
 
 * INPUTS
+* clk is a digital node. It reaches only the logic, so the testbench makes it in the digital
+* domain, which saves the analog solver about a hundred timepoints a clock edge.
 * Levels between the thresholds read as unknown, which the logic ignores, so
 * every input keeps its last value through an edge.
 ain [%vd(fuse4 vss) %vd(fuse3 vss) %vd(fuse2 vss) %vd(fuse1 vss) %vd(fuse0 vss)
-+ %vd(cmp vss) %vd(tm vss) %vd(pd vss) %vd(rst_n vss) %vd(clk vss)]
-+ [d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_cmp d_tm d_pd d_rst_n d_clk] ctrl_in
++ %vd(cmp vss) %vd(tm vss) %vd(pd vss) %vd(rst_n vss)]
++ [d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_cmp d_tm d_pd d_rst_n] ctrl_in
 .model ctrl_in adc_bridge in_low=0.45 in_high=0.65
 
 * LOGIC
@@ -15,7 +17,7 @@ ain [%vd(fuse4 vss) %vd(fuse3 vss) %vd(fuse2 vss) %vd(fuse1 vss) %vd(fuse0 vss)
 * Place one instance per deck, because the library keeps its last outputs in
 * static storage that a second instance would share. Every run, including one
 * after a reset, must start with rst_n low, which clears that record.
-alogic [d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_cmp d_tm d_pd d_rst_n d_clk]
+alogic [d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0 d_cmp d_tm d_pd d_rst_n clk]
 + [d_done d_run d_half d_code4 d_code3 d_code2 d_code1 d_code0] ctrl_logic
 
 * OUTPUT DRIVERS

@@ -49,3 +49,14 @@ XO3 fuse3 f3n vdd vss sg13g2_inv_1
 XI4 f4n f4a vdd vss sg13g2_inv_1
 XO4 fuse4 f4n vdd vss sg13g2_inv_1
 .ends tester
+
+* ROW DRIVER RAIL
+* The select line is driven from a rail three NMOS thresholds high, so its level follows the
+* threshold across corners (about 0.89 V at tt, 0.98 V at ss_cold, 0.76 V at ff_hot). Gate
+* tunnelling of the selected switch then stays under 1 pA, where a line at vdd passes 20 pA.
+.subckt rowrail vrow vsup vss
+XR vsup vrow vss rppd w=0.5u l=1500u
+XM1 vrow vrow m1 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2 m1 m1 m2 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM3 m2 m2 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends rowrail

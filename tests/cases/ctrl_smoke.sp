@@ -12,14 +12,16 @@
 vdd vdd 0 {vdd}
 
 * PIN DRIVERS
-* Each source is the inverse of its pin. Clock rises at 0.5 us past every
-* microsecond, so the pd and tm edges fall midway between clock edges.
-vclk clk_n 0 pulse({vdd} 0 0.5u 5n 5n 495n 1u)
+* Each source is the inverse of its pin. The clock is digital and rises at 0.5 us
+* past every microsecond, so the pd and tm edges fall midway between clock edges.
 vrst rst_n_n 0 pwl(0 {vdd} 3u {vdd} 3.005u 0)
 vpd pd_n 0 pwl(0 0 10u 0 10.005u {vdd} 600u {vdd} 600.005u 0 620u 0 620.005u {vdd})
 vtm tm_n 0 pwl(0 {vdd} 20u {vdd} 20.005u 0 560u 0 560.005u {vdd} 610u {vdd}
 + 610.005u 0 1160u 0 1160.005u {vdd})
-xclk clk clk_n vdd 0 sg13g2_inv_1
+vosc osc 0 0
+aclock osc clk clock_source
+.model clock_source d_osc(cntl_array=[-1 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n)
 xrst rst_n rst_n_n vdd 0 sg13g2_inv_1
 xpd pd pd_n vdd 0 sg13g2_inv_1
 xtm tm tm_n vdd 0 sg13g2_inv_1
