@@ -21,7 +21,7 @@ Xcol col pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix
 + sel0 seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff
 + byp0 bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon 0 pixel_column
 Xpd0 pix0 0 photodiode
-Iph0 pix0 0 pwl(0 50p 2.6m 50p 2.60001m 50n)
+Iph0 pix0 0 pwl(0 50p 2.05m 50p 2.05001m 50n)
 Xpd1 pix1 0 photodiode
 Iph1 pix1 0 100n
 Xpd2 pix2 0 photodiode
@@ -74,9 +74,9 @@ Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
 Xdpd pdin pd vddd 0 driver
 Vtm tmin 0 pwl(0 0 10u 0 10.002u {vdd} 560u {vdd} 560.002u 0)
 Xdtm tmin tm vddd 0 driver
-Vrst rstin 0 pwl(0 0 800u 0 800.002u {vdd} 2.55m {vdd} 2.55001m 0 2.65m 0 2.65001m {vdd})
+Vrst rstin 0 pwl(0 0 800u 0 800.002u {vdd} 2.0m {vdd} 2.00001m 0 2.5m 0 2.50001m {vdd})
 Xdrst rstin int_rst_n vddd 0 driver
-Vflip flipin 0 pwl(0 0 1.8m 0 1.80001m {vdd} 2.5m {vdd} 2.50001m 0)
+Vflip flipin 0 pwl(0 0 2.2m 0 2.20001m {vdd} 2.4m {vdd} 2.40001m 0)
 Xdflip flipin flip vddd 0 driver
 Xctrl clk rst_n pd tm cmp fuse0 fuse1 fuse2 fuse3 fuse4 code0 code1 code2 code3 code4 half run done vddd 0 ctrl_cosim
 Xtester code0 code1 code2 code3 code4 done flip fuse0 fuse1 fuse2 fuse3 fuse4 vddd 0 tester
@@ -84,7 +84,7 @@ Xtester code0 code1 code2 code3 code4 done flip fuse0 fuse1 fuse2 fuse3 fuse4 vd
 .control
 set num_threads=1
 save v(col) v(vint) v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 1u 2.665m
+tran 1u 2.515m
 
 * CODE FOUND
 let bit0 = floor(v(code0)[length(v(code0))-1]/v(vdd)[0] + 0.5)
@@ -95,19 +95,24 @@ let bit4 = floor(v(code4)[length(v(code4))-1]/v(vdd)[0] + 0.5)
 let code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4
 meas tran tdone when v(done)=0.6 rise=1
 
-* 50 PA, TRIMMED AND WITH THE LSB FLIPPED
-meas tran vtrim avg v(col) from=1.3m to=1.8m
-meas tran vflip avg v(col) from=2.2m to=2.5m
+* 50 PA
+meas tran vtrim50p avg v(col) from=1.3m to=1.8m
+let vph_50p = abs(vtrim50p)*1e3
+
+* TRIM STEP AT 50 NA WITH VINT HELD AT THE TOP
+* The LSB is flipped at 50 nA, where the loop sits far from the buffer's floor, so the step reads
+* the DAC and not a leakage limit.
+meas tran vtrim avg v(col) from=2.1m to=2.2m
+meas tran vflip avg v(col) from=2.3m to=2.4m
 let slope = (vflip - vtrim)/(1 - 2*bit0)
 let residual = vtrim/abs(slope)
 let untrimmed = (vtrim + (16 - code)*slope)*1e3
-let vph_50p = abs(vtrim)*1e3
 
 * 50 NA OVER THE SWING
 let top = v(vdd)[0] - 0.05
 let bottom = v(vdd)[0] - 0.35
-meas tran t1 when v(vint)=$&top fall=1 from=2.65m
-meas tran t2 when v(vint)=$&bottom fall=1 from=2.65m
+meas tran t1 when v(vint)=$&top fall=1 from=2.5m
+meas tran t2 when v(vint)=$&bottom fall=1 from=2.5m
 meas tran vmax max v(col) from=t1 to=t2
 meas tran vmin min v(col) from=t1 to=t2
 let vph_50n = max(abs(vmax), abs(vmin))*1e3

@@ -1,0 +1,55 @@
+# binzero
+
+binzero is a zero-bias column readout channel for a low-light image sensor on IHP SG13G2. It holds a
+column of sixteen ZBPS pixels at ground, so the selected photodiode works at zero bias and carries
+no dark current, and it direct-injects that pixel's photocurrent (50 pA to 50 nA) into a 1 pF
+integrating capacitor. The channel is a hard macro with a production offset trim, found by a
+successive-approximation search in SystemVerilog and fused by the tester, and it powers down
+between rows.
+
+```
+ pix0..pix15 (photodiodes)
+    |  pixel x16: select switch to col, bypass switch to vss
+    v
+   col ---+--------------------+------------------------------+
+          |                    |                              |
+     clamp to vss         Cz into the mirror-side        buffer drain (lv PMOS 0.22/6, well on vint)
+     (while run is low)   folding node                        |  source on vint
+          |                    |                              |
+          +--> error_amp: hv PMOS input at ground, folded cascode -> o1 -> CS stage -> out
+               Cc + tracking NMOS (gate on vint) + Rz, 5-bit DAC,  --[gate switch]--> gate
+               half-step cell, output preset                       gate hold to vint
+                          |                                        |
+                     trim_cmp (tm) --> cmp --> channel_ctrl  integrator: Cint 1 pF (cbot pin),
+                                      (RTL) --> code, half, run  hv PMOS reset to vdd
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs the sign-off command `signoff`, the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice
+with XSPICE and d_cosim, Verilator and GNU make. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is on the pending list, which `make test`
+prints at its end.
+
+| Command | What it does |
+|---|---|
+| `make sim` | main job: the whole channel at the typical corner, from wake-up and trim search to a 1% step at 1 nA, with its figures |
+| `make test` | the logic's co-simulation smoke test, then `signoff run` on each configuration in `signoff/` |
+| `make devices` | the buffer and select-switch device benches at every corner |
+
+`make test` is what CI runs through `.ci/run`. CI_TIME
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block: pixel, pixel_column, bias, error_amp, injector, integrator, trim_cmp, channel |
+| `rtl/` | channel_ctrl (search, code mux, wake sequencer) and its co-simulation top |
+| `benches/` | ngspice decks, one a bench, and their fixtures in `benches/common/` |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, and `pending` |
+| `doc/` | device benches, design review, failures |
+| `tests/cases/` | the logic smoke deck |

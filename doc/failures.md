@@ -1,0 +1,74 @@
+# Design failures
+
+Each entry is a failure met while building the first cut of the channel, with its cause and fix.
+All runs are schematic runs at tt unless a corner is named.
+
+## Trim DAC steps uneven
+- Seen: steps of 1.75 mV and a carry from code 15 to 16 of 9.3 mV (5 LSB).
+- Cause: the unit sinks were mirrored from a 1 um long reference, and the binary bits were scaled
+  in width. Threshold shifts with length and with width (narrow-width effect) broke the ratios.
+- Fix: a DAC bias leg of the same length as the units, and every bit built of equal 0.5 um fingers.
+
+## Supply current over the limit
+- Seen: 10.6 uA at tt against 8 uA.
+- Cause: the 0.5 um wide bias diodes sit at another threshold than the wide mirror devices, so
+  the tail, folding sinks and second stage drew 1.5 to 1.8 times their planned current.
+- Fix: every mirror device is built of fingers as wide as its diode; second stage set to 2 uA.
+
+## Gate tunnelling of the input pair onto the column
+- Seen: the column input of the amplifier passed 2.2 pA at tt and 11 pA at ff_hot, more than the
+  whole 2.5 pA budget, and 1 pA could not be held at any corner.
+- Cause: the thin-oxide PMOS input, inverted with its gate at 0 V, tunnels from the channel.
+- Fix: the input pair is sg13_hv_pmos. Its gate current is below the simulator's resolution.
+
+## Buffer well diode
+- Seen: vint fell at 74 nA with the buffer off.
+- Cause: the n-well diode was wired with its terminals swapped, so it was forward biased.
+- Fix: terminals corrected. The diode (ddnwpsub) then had to move from the injector into
+  channel, because the sign-off cell reader does not take that kit device inside a cell.
+
+## Preset written as NAND
+- Seen: the amplifier output was not held at vdd before run rose.
+- Cause: the preset gate had its PMOS in parallel and its NMOS in series.
+- Fix: rewritten as NOR of run and tm.
+
+## Trim search drove the code to 0
+- Seen: the search cleared every bit and left the column at +27 mV at 1 nA.
+- Cause: a larger code raises the output at a grounded input, the opposite of the sign assumed
+  when the comparator was drawn.
+- Fix: trim_cmp gives cmp high while the output sits low, so the search keeps a bit whose output
+  is still low.
+
+## Near-zero phase margin between 10 pA and 10 nA
+- Seen: 1 to 4 deg at 100 pA and 1 nA with a fixed Rz, and negative margins after the second
+  stage was cut to 2 uA.
+- Cause: above gm_b/Cint both the Miller amplifier and the buffer with the column are integrators,
+  and a fixed Rz zero sits below the crossover over only about one decade of photocurrent.
+- Fix: the nulling resistance is an NMOS with its gate on vint and its channel at the buffer gate.
+  It sees the buffer's own Vsg, so its conductance and the zero follow the photocurrent. Cz was
+  raised to 1 pF. The margin is still 15 deg at 1 nA (listed).
+
+## Oscillation at 16 MHz at 100 nA
+- Seen: the column rang at 16 MHz in a transient at 100 nA, and the Tian loop gain rose above
+  0 dB again past the first crossover.
+- Cause: the current of Cz reaches o1 and sees the nulling resistance at high frequency, so the
+  loop gain levels off at Cz Rz gm_b / Ccol, above 1 with a 0.6 MOhm rppd floor.
+- Fix: the rppd floor is 50 kOhm, and the tracking device was made twice as conductive. The loop
+  bench now judges every unity crossing, not only the first.
+
+## Oscillation at 5 MHz in trim mode
+- Seen: during the search the column rang by 3 mV and the output by 0.6 V, and the simulation
+  slowed to 20,000 timepoints in 50 us.
+- Cause: with vint held at vdd and the output near mid-rail, the tracking device is off, which
+  leaves the open-loop amplifier without compensation.
+- Fix: a transmission gate shorts the tracking device while tm is high.
+
+## Co-simulated benches too slow
+- Seen: 100 us of the channel bench took 104 s, 175 timepoints a clock cycle.
+- Cause: the 1 MHz clock through two kit inverters and a bridge.
+- Fix: the clock reaches only the logic, so the testbench makes it in the digital domain (7 s per
+  100 us). The tester stops it once run is up in the millisecond benches.
+
+## Select line at vdd
+- Seen: 20 pA of gate current from the selected switch at ff_hot (``doc/devices.md``).
+- Fix: the row driver runs from a rail three NMOS thresholds high (0.76 to 0.98 V).
