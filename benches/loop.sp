@@ -17,7 +17,6 @@ Xamp col out vint code0 code1 code2 code3 code4 half run tm nbias pbias ncas pca
 Xinj vint out col drain run vdd 0 injector
 Xint vint 0 int_rst_n vdd 0 integrator
 Xcmp out cmp tm vdd 0 trim_cmp
-XDwell vint 0 ddnwpsub w=3u l=10u
 
 * TIAN PROBE
 Vprobe drain col dc 0 ac {vac}

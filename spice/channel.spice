@@ -6,8 +6,4 @@ Xinj vint out col col run vdd vss injector
 Xint vint cbot int_rst_n vdd vss integrator
 Xcmp out cmp tm vdd vss trim_cmp
 
-* BUFFER N-WELL
-* The well of the injection buffer sits on vint. Its junction to the substrate is placed here
-* because the sign-off cell reader does not take the kit's ddnwpsub inside a cell.
-XDwell vint vss ddnwpsub w=3u l=10u
 .ends channel

@@ -97,7 +97,7 @@ With its gate at vdd the select switch tunnels far more than the column can take
 | ig_total_w1_v70 | ff_hot | 5.69 | dev_select ff_hot, schematic |
 | ron_w1_v70 | ff_hot | 1.98 | dev_select ff_hot, schematic |
 
-The chosen levels give a drop of 0.31 mV at ff_hot, 0.28 mV at tt and 0.25 mV at ss_cold at 50 nA, against 0.12 mV in the Vph budget. A fixed level cannot do this, because a level low enough for ff_hot (0.8 V) gives 11 kOhm at ss_cold. The select line driver is therefore a kit inverter supplied from its own rail, vsel. On chip we would make vsel from a diode-connected lv NMOS above a resistor drop fed from the reference, so it follows the NMOS threshold. This generator is not designed yet. The benches need vsel as a corner parameter with the three values above.
+The chosen levels give a drop of 0.31 mV at ff_hot, 0.28 mV at tt and 0.25 mV at ss_cold at 50 nA, against 0.12 mV in the Vph budget. A fixed level cannot do this, because a level low enough for ff_hot (0.8 V) gives 11 kOhm at ss_cold. The select line driver is therefore a kit inverter supplied from its own rail, vsel. The row driver sits outside the channel, in the array. The testbenches make its rail with the fixture rowrail, three stacked lv NMOS diodes fed through an rppd, which follows the NMOS threshold. An operating-point run of that fixture alone at each corner, outside the project's benches, gave 0.89 V at tt, 0.98 V at ss_cold and 0.76 V at ff_hot.
 
 The kit's binned models give the shortest devices much less gate current and off leakage than the longer ones (at ff_hot and 0.8 V, 0.2 um / 0.3 um tunnels 17.7 pA and 0.2 um / 0.5 um 41.9 pA). We therefore keep L at 0.13 um. We have not compared this with measured data.
 
@@ -137,7 +137,7 @@ The bypass switch is driven to vdd. Its gate current flows into its own pixel an
 | pixel | bypass, sg13_lv_nmos | 0.5 um / 0.13 um | small drop at 100 nA for the unselected select switches |
 | pixel | pix, sel and byp wires | 1 fF, 4 fF, 4 fF | local node, one 20 um pitch of each row line |
 | pixel_column | column bus | 64 fF | 16 pixels at 20 um pitch, 320 um at about 0.2 fF/um |
-| integrator | Cint, cap_cmim | 25.82 um by 25.82 um | 1.00 pF at 1.5 fF/um2, bottom plate on vss |
+| integrator | Cint, cap_cmim | 25.82 um by 25.82 um | 1.00 pF at 1.5 fF/um2, bottom plate on the pin cbot |
 | integrator | reset, sg13_hv_pmos | 1 um / 2 um | see below |
 | integrator | vint wire | 10 fF | Cint to the buffer and the reset |
 
@@ -147,8 +147,8 @@ The same deck held a pixel_column at 0 V with the selected pixel at 50 pA and th
 
 ## Not run
 
-- No loop, transient or mismatch run of the channel. The 1 pA conclusion rests on dc device figures.
+- The 1 pA conclusion rests on dc device figures. The channel benches (loop, inject) repeat it in closed loop.
 - Only the three signoff corners. The crossings (slow and cold, fast and hot at low supply) have not been run for these devices.
-- The select rail generator is neither designed nor simulated, and its three levels are assumptions.
+- The select rail is a testbench fixture. The array's own row-driver rail is not designed.
 - The buffer's n-well size and every wire load are estimates, because nothing is drawn.
 - The block checks of the integrator and the pixel column were done outside the benches.
