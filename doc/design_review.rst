@@ -19,9 +19,10 @@ it. A row marked open is listed in ``signoff/pending`` with its figure.
        the balance point and leaves up to a whole step.
      - high
      - Half-step cell on the mirror-side folding node, on only while tm is high.
-     - ``trimmed`` prints ``trim_residual_steps`` (0.49 at tt); the logic smoke test checks codes
-       17 and 6 from balance points 16.7 and 5.6. The self-checking logic bench with offsets at
-       k +/- 0.45 and k +/- 0.55 steps is not built yet (pending).
+     - Row trim_residual on ``trimmed``: -0.49 to 0.41 steps at tt, but up to 1.17 at ss_cold and
+       1.95 at ff_hot, where the amplifier's gain at the working output is too low (open). The
+       logic smoke test checks codes 17 and 6 from balance points 16.7 and 5.6. The self-checking
+       logic bench with offsets at k +/- 0.45 and k +/- 0.55 steps is not built yet (pending).
    * - DR-2
      - An offset below a few tenths of a mV does not move the open-loop output past the
        comparator in a short bit time, so the search has an undecided band.
@@ -41,8 +42,9 @@ it. A row marked open is listed in ``signoff/pending`` with its figure.
      - high
      - Gate held at vint and the output preset to vdd while run and tm are low; one signal (run)
        releases clamp, hold and gate switch.
-     - ``wake`` at 1 nA with ``col_peak_mv``. Wake-up is met at tt, but the column still peaks at
-       about 24 mV (open, listed). The run on mismatch samples of both offset signs is pending.
+     - ``wake`` at 1 nA, rows wake and wake_col_peak. Wake-up takes 27.4 us at tt and 38.7 us at
+       ss_cold, and the column peaks at 21 to 24 mV (both open). The run on mismatch samples of
+       both offset signs is pending.
    * - DR-5
      - The searched code is lost when tm falls, because operation takes the fuse pins.
      - medium
@@ -78,19 +80,21 @@ it. A row marked open is listed in ``signoff/pending`` with its figure.
      - high
      - The nulling resistance is an NMOS whose gate sits on vint and whose channel sits at the
        buffer gate, so it follows the photocurrent; Cz raised to 1 pF.
-     - ``loop`` prints ``pm_sweep_min`` over 1 pA to 100 nA. It is 15 deg at 1 nA at tt (open,
-       listed).
+     - Row pm_sweep on ``loop``, every decade from 1 pA to 100 nA: 15.5 deg at tt, 11.2 at ss_cold,
+       28.6 at ff_hot (open). It was 1 to 4 deg with a fixed Rz.
    * - R2-2
      - The ammeter in the buffer's source misses leakage at the integrating capacitor.
      - high
-     - The charge is read in Cint's own branch (its bottom plate is the pin cbot); the n-well
-       junction of the buffer is in the netlist.
-     - ``inject`` and ``channel`` integrate the current in Cint's branch.
+     - The charge is read in Cint's own branch (its bottom plate is the pin cbot), over the swing
+       from vdd - 0.02 V to vdd - 0.4 V. The buffer's n-well junction had to be left out (pending
+       row buffer_well_junction).
+     - ``inject`` and ``channel`` integrate the current in Cint's branch. ierr_50p is 1.4% at tt and
+       ss_cold and about 100% at ff_hot, from the off select switches (open).
    * - R2-3
      - The amplifier sits on a rail when the clamp releases.
      - high
      - Output preset to vdd while run and tm are both low, released with the clamp.
-     - ``wake`` from both offset signs: pending. The column peak is still 24 mV at tt (open).
+     - Row wake_col_peak: 21 to 24 mV against 5 mV (open); both offset signs pending.
    * - R2-4
      - One clock serves a 100 us trim bit and a 30 us wake-up.
      - medium

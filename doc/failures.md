@@ -69,6 +69,14 @@ All runs are schematic runs at tt unless a corner is named.
 - Fix: the clock reaches only the logic, so the testbench makes it in the digital domain (7 s per
   100 us). The tester stops it once run is up in the millisecond benches.
 
+## Timestep too small at trim exit
+- Seen: one trimmed run in thirty stopped at the clock edge that raises run (timestep 1e-18 s).
+  With the buffer's well diode (ddnwpsub) in the netlist, other runs stopped inside that diode.
+- Cause: the logic's output bridges ramped in 1 ns, and run switches the clamp, the hold, the gate
+  switch and the preset at once. The kit's deep n-well diode model is stiff in transient.
+- Fix: the bridges ramp in 20 ns ahead of the kit inverters. The well diode is left out of the
+  netlist and its leakage counted by hand (listed).
+
 ## Select line at vdd
 - Seen: 20 pA of gate current from the selected switch at ff_hot (``doc/devices.md``).
 - Fix: the row driver runs from a rail three NMOS thresholds high (0.76 to 0.98 V).
