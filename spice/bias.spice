@@ -19,7 +19,7 @@ XMpoff pbias pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 * NMOS CASCODE BIAS
 * Long diode, so ncas sits one Vgs plus about 0.15 V above the folding sinks.
 XMp2 ncas pbias vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMn2 ncas ncas vss vss sg13_lv_nmos w=0.15u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMn2 ncas ncas vss vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMnoff2 ncas pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * PMOS CASCODE BIAS
@@ -30,7 +30,7 @@ XMpoff3 pcas pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 * TRIM DAC BIAS
 * Same length as the DAC units, so the 6 nA LSB tracks the reference and not the short-channel Vth.
 XMp4 ndac pbias vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMn4 ndac ndac vss vss sg13_lv_nmos w=8.5u l=6.5u ng=17 as=2.89p ad=2.89p ps=19.8u pd=19.8u   ; seventeen LSB fingers, 1.25 mV a step at 27 C
+XMn4 ndac ndac vss vss sg13_lv_nmos w=8.5u l=6.5u ng=17 as=2.89p ad=2.89p ps=19.8u pd=19.8u   ; seventeen LSB fingers, about 1.3 mV a step at 27 C
 XMnoff4 ndac pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * WIRE LOADS

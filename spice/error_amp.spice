@@ -28,17 +28,17 @@ XM12 out pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=20 as=1.87p ad=1.87p ps=18.5
 
 * COMPENSATION
 * The nulling resistance is an NMOS with its gate on vint and its channel at the buffer gate, so it
-* sees the buffer's own Vsg and its conductance follows the photocurrent. The zero then tracks the
-* loop crossover from 10 pA to 100 nA, where a fixed Rz covers about one decade.
+* sees the buffer's own Vsg and its conductance follows the photocurrent. The zero then moves with
+* the photocurrent, where a fixed Rz covers about one decade of it.
 XCc o1 mzt cap_cmim w=8.94u l=8.94u                  ; 120 fF
-XMzt mzt vint mz vss sg13_lv_nmos w=0.6u l=1.75u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMzt mzt vint mz vss sg13_lv_nmos w=0.6u l=1.75u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * In trim mode the output crosses mid-rail open loop with vint at vdd, where the tracking device would
 * turn off and leave the amplifier uncompensated. A switch shorts it while tm is high.
 XMtn mzt tm mz vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMtp mzt tmb mz vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMtip tmb tm vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMtin tmb tm vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XRz mz out vss rppd w=0.5u l=96u                   ; 0.6 MOhm, floor of the nulling resistance
+XRz mz out vss rppd w=0.5u l=96u                      ; 50 kOhm floor; more lets Cz lift the loop gain above 0 dB near 20 MHz
 * Cz goes into the mirror-side folding node, so its current reaches o1 with the sign of gm1.
 XCz col fold2 cap_cmim w=25.82u l=25.82u              ; 1 pF
 

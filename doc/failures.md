@@ -53,8 +53,8 @@ All runs are schematic runs at tt unless a corner is named.
   0 dB again past the first crossover.
 - Cause: the current of Cz reaches o1 and sees the nulling resistance at high frequency, so the
   loop gain levels off at Cz Rz gm_b / Ccol, above 1 with a 0.6 MOhm rppd floor.
-- Fix: the rppd floor is 50 kOhm, and the tracking device was made twice as conductive. The loop
-  bench now judges every unity crossing, not only the first.
+- Fix: the rppd floor is 50 kOhm, and the tracking device was made four times as conductive
+  (0.6 um / 1.75 um). The loop bench now judges every unity crossing, not only the first.
 
 ## Oscillation at 5 MHz in trim mode
 - Seen: during the search the column rang by 3 mV and the output by 0.6 V, and the simulation
