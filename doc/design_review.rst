@@ -42,7 +42,7 @@ it. A row marked open is listed in ``signoff/pending`` with its figure.
      - high
      - Gate held at vint and the output preset to vdd while run and tm are low; one signal (run)
        releases clamp, hold and gate switch.
-     - ``wake`` at 1 nA, rows wake and wake_col_peak. Wake-up takes 27.4 us at tt and 38.7 us at
+     - ``wake`` at 1 nA, rows wake and wake_col_peak. Wake-up takes 27.4 us at tt and 38.9 us at
        ss_cold, and the column peaks at 21 to 24 mV (both open). The run on mismatch samples of
        both offset signs is pending.
    * - DR-5
