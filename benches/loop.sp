@@ -7,7 +7,6 @@
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Vref vref 0 {vdd}
-Xrail vrow vddd 0 rowrail
 
 * CHANNEL, BLOCK BY BLOCK
 * The blocks of channel are placed one by one, so that the probe can sit between the buffer's drain and the column.
@@ -28,33 +27,11 @@ Lhold vint hold 1e9
 Vhold hold 0 {vdd-drop}
 
 * PIXEL COLUMN
-Xcol col pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15
-+ sel0 seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff
-+ byp0 bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon 0 pixel_column
-Xpd0 pix0 0 photodiode
+Xarray col pix0 vddd 0 lit_column unselected=0
 Iph0 pix0 0 {iph}
-Xpd1 pix1 0 photodiode
-Xpd2 pix2 0 photodiode
-Xpd3 pix3 0 photodiode
-Xpd4 pix4 0 photodiode
-Xpd5 pix5 0 photodiode
-Xpd6 pix6 0 photodiode
-Xpd7 pix7 0 photodiode
-Xpd8 pix8 0 photodiode
-Xpd9 pix9 0 photodiode
-Xpd10 pix10 0 photodiode
-Xpd11 pix11 0 photodiode
-Xpd12 pix12 0 photodiode
-Xpd13 pix13 0 photodiode
-Xpd14 pix14 0 photodiode
-Xpd15 pix15 0 photodiode
 
 * STATIC CONTROLS
 Vhi hi 0 {vdd}
-Xdsel0 hi sel0 vrow 0 driver
-Xdseloff 0 seloff vrow 0 driver
-Xdbyp0 0 byp0 vddd 0 driver
-Xdbypon hi bypon vddd 0 driver
 Xdpd 0 pd vddd 0 driver
 Xdrun hi run vddd 0 driver
 Xdrst hi int_rst_n vddd 0 driver

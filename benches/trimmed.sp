@@ -3,13 +3,14 @@
 .include $ROOT/spice/pixel_column.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/common/ctrl_cosim.spice
-.model ctrl_logic d_cosim simulation="$ROOT/build/cosim/channel_ctrl.so"
+* The logic answers 10 ns after its inputs. At the default 1 ns, ngspice now and then stalled
+* (timestep too small) at the clock edge that raises run, because the co-simulation cannot step back.
+.model ctrl_logic d_cosim simulation="$ROOT/build/cosim/channel_ctrl.so" delay=10n
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Vref vref 0 {vdd}
-Xrail vrow vddd 0 rowrail
 
 * CHANNEL
 Xref iref vdd vref 0 reference
@@ -17,48 +18,8 @@ Xch col vint cbot iref pd tm run int_rst_n code0 code1 code2 code3 code4 half cm
 Vcbot cbot 0 0
 
 * PIXEL COLUMN
-Xcol col pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15
-+ sel0 seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff
-+ byp0 bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon 0 pixel_column
-Xpd0 pix0 0 photodiode
+Xarray col pix0 vddd 0 lit_column
 Iph0 pix0 0 pwl(0 50p 2.05m 50p 2.05001m 50n)
-Xpd1 pix1 0 photodiode
-Iph1 pix1 0 100n
-Xpd2 pix2 0 photodiode
-Iph2 pix2 0 100n
-Xpd3 pix3 0 photodiode
-Iph3 pix3 0 100n
-Xpd4 pix4 0 photodiode
-Iph4 pix4 0 100n
-Xpd5 pix5 0 photodiode
-Iph5 pix5 0 100n
-Xpd6 pix6 0 photodiode
-Iph6 pix6 0 100n
-Xpd7 pix7 0 photodiode
-Iph7 pix7 0 100n
-Xpd8 pix8 0 photodiode
-Iph8 pix8 0 100n
-Xpd9 pix9 0 photodiode
-Iph9 pix9 0 100n
-Xpd10 pix10 0 photodiode
-Iph10 pix10 0 100n
-Xpd11 pix11 0 photodiode
-Iph11 pix11 0 100n
-Xpd12 pix12 0 photodiode
-Iph12 pix12 0 100n
-Xpd13 pix13 0 photodiode
-Iph13 pix13 0 100n
-Xpd14 pix14 0 photodiode
-Iph14 pix14 0 100n
-Xpd15 pix15 0 photodiode
-Iph15 pix15 0 100n
-
-* ROW DRIVERS
-Vhi hi 0 {vdd}
-Xdsel0 hi sel0 vrow 0 driver
-Xdseloff 0 seloff vrow 0 driver
-Xdbyp0 0 byp0 vddd 0 driver
-Xdbypon hi bypon vddd 0 driver
 
 * LOGIC AND TESTER
 * The clock reaches only the logic, so it is made in the digital domain. Rising edges fall at 0.5 us

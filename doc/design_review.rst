@@ -19,8 +19,8 @@ it. A row marked open is listed in ``signoff/pending`` with its figure.
        the balance point and leaves up to a whole step.
      - high
      - Half-step cell on the mirror-side folding node, on only while tm is high.
-     - Row trim_residual on ``trimmed``: -0.49 to 0.41 steps at tt, but up to 1.17 at ss_cold and
-       1.95 at ff_hot, where the amplifier's gain at the working output is too low (open). The
+     - Row trim_residual on ``trimmed``: -0.33 to 0.32 steps at tt, but -0.72 at ss_cold and 0.61
+       at ff_hot, where the amplifier's gain at the working output is too low (open). The
        logic smoke test checks codes 17 and 6 from balance points 16.7 and 5.6. The self-checking
        logic bench with offsets at k +/- 0.45 and k +/- 0.55 steps is not built yet (pending).
    * - DR-2
@@ -42,7 +42,7 @@ it. A row marked open is listed in ``signoff/pending`` with its figure.
      - high
      - Gate held at vint and the output preset to vdd while run and tm are low; one signal (run)
        releases clamp, hold and gate switch.
-     - ``wake`` at 1 nA, rows wake and wake_col_peak. Wake-up takes 27.4 us at tt and 38.9 us at
+     - ``wake`` at 1 nA, rows wake and wake_col_peak. Wake-up takes 27.4 us at tt and 38.8 us at
        ss_cold, and the column peaks at 21 to 24 mV (both open). The run on mismatch samples of
        both offset signs is pending.
    * - DR-5

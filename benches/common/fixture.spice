@@ -60,3 +60,48 @@ XM1 vrow vrow m1 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM2 m1 m1 m2 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM3 m2 m2 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends rowrail
+
+* pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15EL COLUMN UNDER TEST
+* Pixel 0 is selected and its photocurrent is the deck's. The other fifteen are bypassed and lit
+* at 100 nA unless the deck says otherwise. The row driver runs from its own rail.
+.subckt lit_column col pix0 vddd vss unselected=100n
+Xrail vrow vddd vss rowrail
+Xcol col pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15
++ sel0 seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff
++ byp0 bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon bypon vss pixel_column
+Xpd0 pix0 vss photodiode
+Xpd1 pix1 vss photodiode
+Iph1 pix1 vss {unselected}
+Xpd2 pix2 vss photodiode
+Iph2 pix2 vss {unselected}
+Xpd3 pix3 vss photodiode
+Iph3 pix3 vss {unselected}
+Xpd4 pix4 vss photodiode
+Iph4 pix4 vss {unselected}
+Xpd5 pix5 vss photodiode
+Iph5 pix5 vss {unselected}
+Xpd6 pix6 vss photodiode
+Iph6 pix6 vss {unselected}
+Xpd7 pix7 vss photodiode
+Iph7 pix7 vss {unselected}
+Xpd8 pix8 vss photodiode
+Iph8 pix8 vss {unselected}
+Xpd9 pix9 vss photodiode
+Iph9 pix9 vss {unselected}
+Xpd10 pix10 vss photodiode
+Iph10 pix10 vss {unselected}
+Xpd11 pix11 vss photodiode
+Iph11 pix11 vss {unselected}
+Xpd12 pix12 vss photodiode
+Iph12 pix12 vss {unselected}
+Xpd13 pix13 vss photodiode
+Iph13 pix13 vss {unselected}
+Xpd14 pix14 vss photodiode
+Iph14 pix14 vss {unselected}
+Xpd15 pix15 vss photodiode
+Iph15 pix15 vss {unselected}
+Xdsel0 vddd sel0 vrow vss driver
+Xdseloff vss seloff vrow vss driver
+Xdbyp0 vss byp0 vddd vss driver
+Xdbypon vddd bypon vddd vss driver
+.ends lit_column

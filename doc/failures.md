@@ -70,12 +70,20 @@ All runs are schematic runs at tt unless a corner is named.
   100 us). The tester stops it once run is up in the millisecond benches.
 
 ## Timestep too small at trim exit
-- Seen: one trimmed run in thirty stopped at the clock edge that raises run (timestep 1e-18 s).
-  With the buffer's well diode (ddnwpsub) in the netlist, other runs stopped inside that diode.
-- Cause: the logic's output bridges ramped in 1 ns, and run switches the clamp, the hold, the gate
-  switch and the preset at once. The kit's deep n-well diode model is stiff in transient.
-- Fix: the bridges ramp in 20 ns ahead of the kit inverters. The well diode is left out of the
-  netlist and its leakage counted by hand (listed).
+- Seen: now and then one trimmed or inject run in thirty stopped at a clock edge, mostly the one
+  that raises run (timestep 1e-18 s). With the buffer's well diode (ddnwpsub) in the netlist, other
+  runs stopped inside that diode.
+- Cause: the co-simulated logic answered 1 ns after its clock and cannot step back when ngspice
+  rejects a timepoint across that edge. The kit's deep n-well diode model is stiff in transient.
+- Fix: the logic answers 10 ns after its inputs (d_cosim delay) and its output bridges ramp in
+  20 ns ahead of the kit inverters. No run stalled in the last whole sign-off run. The well diode is
+  left out of the netlist and its leakage counted by hand (listed).
+
+## Settling measured at an untrimmed offset
+- Seen: settle ran with a fixed code, which leaves the column about 9 mV off at ff_hot, where the
+  off select switches turn that into tens of pA.
+- Cause: the bench skipped the trim search to save time.
+- Fix: settle runs the search first, like trimmed, inject, wake and channel.
 
 ## Select line at vdd
 - Seen: 20 pA of gate current from the selected switch at ff_hot (``doc/devices.md``).
