@@ -29,7 +29,7 @@ Xdtm 0 tm vddd 0 driver
 Xdhalf 0 half vddd 0 driver
 
 * TRIM CODE
-* Code 17 centres the amplifier's own offset at tt. A few mV left here moves the current only through 20 GOhm.
+* The supply current hardly depends on the code, so code 17, the centre at tt, stands in for a search.
 Xdc0 hi code0 vddd 0 driver
 Xdc1 0 code1 vddd 0 driver
 Xdc2 0 code2 vddd 0 driver
