@@ -67,7 +67,7 @@ prints at its end.
 | `make test` | the logic's co-simulation smoke test, then `signoff run` on each configuration in `signoff/` |
 | `make devices` | the buffer and select-switch device benches at every corner |
 
-`make test` is what CI runs through `.ci/run`, which installs what the build needs, builds the logic's co-simulation library from source and then calls `make test`. A run of `.ci/run` on a clean clone with an empty HOME took 10 minutes on 8 cores and ended in SIGNOFF OPEN. In a clone with no `../shared/lock` beside it, the lock check is not applicable.
+`make test` is what CI runs through `.ci/run`, which installs what the build needs, builds the logic's co-simulation library from source and then calls `make test`. A run of `.ci/run` on a clean clone with an empty HOME took 7 minutes on 8 cores and ended in SIGNOFF OPEN. In a clone with no `../shared/lock` beside it, the lock check is not applicable.
 
 ## Layout of the repository
 
