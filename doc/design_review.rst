@@ -78,10 +78,11 @@ entered the channel benches, and on its extracted netlist where marked so.
      - 1 uA in each folded branch, 2 uA in the second stage, tracking nulling device.
      - ``loop`` at every corner. The run with Rs and the tracking PMOS at +/- 20% (schematic copies
        of the loop deck, rppd Rs) found the loop gain back above 0 dB at 10 nA with Rs 20% high
-       (0.7 deg at tt, -4.0 at ss_cold). Rs is now a rhigh, whose corners alone span 1.05 to
-       2.0 MOhm, so the corners are the spread; with nbias and ncas decoupled the 10 to 30 nA
-       points hold 59 to 74 deg on the schematic, but ss_cold on the extracted amplifier still
-       comes back above 0 dB at 10 and 30 nA, top of the swing (rz_spread, pm_sweep).
+       (0.7 deg at tt, -4.0 at ss_cold). Rs is now a rhigh, whose corners alone span 1.2 to
+       2.3 MOhm in its present length, so the corners are the spread. On the extracted amplifier the
+       10 to 30 nA points hold 50 to 63 deg at tt and ss_cold and 38 to 43 at ff_hot, and copies of
+       the loop deck with the kit's mismatch models show a resonance near 4 MHz within 3 dB of
+       0 dB at ss_cold, and above it on one seed of five (rz_spread, pm_sweep).
    * - DR-9
      - Reference current and logic leakage in power-down.
      - medium
@@ -91,7 +92,7 @@ entered the channel benches, and on its extracted netlist where marked so.
      - Phase margin is near zero at mid-range photocurrents, and the rows read only 1 pA and
        100 nA.
      - high
-     - The nulling resistance is a 1.55 MOhm rhigh in series with a PMOS at Vds = 0 whose gate sits a
+     - The nulling resistance is a 1.8 MOhm rhigh in series with a PMOS at Vds = 0 whose gate sits a
        diode drop below a replica of o1, the diode carrying a copy of the photocurrent (see FC-4).
      - Row pm_sweep on ``loop``, every half decade from 1 pA to 100 nA at the top, middle and
        bottom of the swing (open, figures in ``signoff/pending``). It was 1 to 4 deg with a fixed
@@ -142,8 +143,8 @@ entered the channel benches, and on its extracted netlist where marked so.
      - No fixed Rz, Cz or Cc holds 45 deg over five decades.
      - high
      - The loop's equations (beside the loop bench) give the window for Rz at each current; the
-       tracking PMOS and the fixed Rs (a 1.55 MOhm rhigh) follow it from 1 pA to 100 nA.
-     - Row pm_sweep (open after five recorded attempts; figures in ``signoff/pending``).
+       tracking PMOS and the fixed Rs (a 1.8 MOhm rhigh) follow it from 1 pA to 100 nA.
+     - Row pm_sweep (open after seven recorded attempts; figures in ``signoff/pending``).
    * - FC-5
      - Wake-up, trim exit, reset and a 50 nA to 50 pA step leave tens of mV of positive charge on
        the column.
@@ -151,8 +152,9 @@ entered the channel benches, and on its extracted netlist where marked so.
      - Anti-windup clamp on o1 mirrored into a thick-oxide column sink; row timing with pd between
        rows and the reset held through wake-up (datasheet).
      - Every channel bench prints the column's positive peak at each event. On the extracted
-       amplifier: wake_col_peak 0.33 to 1.71 mV, the step in ``settle`` 3.2 to 5.6 mV, trim exit at
-       most 2.3 mV and wake-up at most 2.4 mV on the trimmed samples. ``channel``'s first wake-up, before any search, reads code 0 on the fuse pins and
+       amplifier: wake_col_peak 0.27 to 2.24 mV, the step in ``settle`` 5.0 to 6.1 mV, trim exit at
+       most 3.0 mV and wake-up at most 2.5 mV on the trimmed samples in the trim range (sample 8 at
+       tt and ss_cold keeps its untrimmed offset, up to 8.8 mV). ``channel``'s first wake-up, before any search, reads code 0 on the fuse pins and
        peaks near 25 mV, which is that code's offset, not charge.
    * - FC-6
      - settle, channel_step and wake print figures that their windows do not support.
@@ -190,13 +192,13 @@ entered the channel benches, and on its extracted netlist where marked so.
      - The replica's drain node may add a slow tail after the step.
      - medium
      - None needed.
-     - ``settle``: the 50 nA to 50 pA step settles to 1% in 138 to 184 us on the extracted amplifier.
+     - ``settle``: the 50 nA to 50 pA step settles to 1% in 209 to 219 us on the extracted amplifier.
    * - R3-3
      - Rz at 1 pA sits below its window.
      - medium
      - A 300 MOhm floor was tried and lost margin at 30 to 300 pA, so the floor stays near
        150 MOhm.
-     - Row pm_1p: 56.1 deg at tt and 59.6 at ss_cold on the extracted amplifier.
+     - Row pm_1p: 51.7 deg at tt and 59.9 at ss_cold on the extracted amplifier.
    * - R3-4
      - At ff_hot and low currents the sink, not the loop, holds the column.
      - medium

@@ -254,7 +254,7 @@ P2_O1 = [
     ("t6", "ntap", "o1"),
     ("XMz", "pmos", 1, 1, ["o1", "n1"], ["track"]),
     ("XDa", "pmos", 1, 0.5, ["o1", "n1"], ["n1"]),
-    ("XMz2", "pmos", 0.15, 60, ["o1", "n1"], ["x2"]),
+    ("XMz2", "pmos", 0.15, 60, ["n1", "o1"], ["x2"]),   # n1 end beside Da, so n1 stays short
 ]
 P2_O1R = [
     ("t7", "ntap", "o1r"),
@@ -272,7 +272,7 @@ N1 = [
     ("XM5", "nmos", 2, 0.5, ["fold1", "o1"], ["ncas"]),
     ("XM6", "nmos", 2, 0.5, ["fold2", "mir"], ["ncas"]),
     ("t9", "ptap", "vss"),
-    ("XM12", "nmos", 2, 2, ["vss", "out"] * 2 + ["vss"], ["nbias"] * 4),
+    ("XM12", "nmos", 0.5, 2, ["vss", "out"] * 8 + ["vss"], ["nbias"] * 16),   # 0.5 um fingers, as Mbl
     ("XMbl", "nmos", 0.5, 1, ["vss", "o1r", "vss"], ["nbias"] * 2),
     ("XMf", "nmos", 0.5, 5, ["vss", "x2"], ["nbias"]),
     ("t10", "ptap", "vss"),
@@ -351,47 +351,36 @@ def dac(x, y):
     return fingers, band
 
 
-# Mdz: one 0.15 um / 100 um device. The code draws a stack of pieces in series, but a stack left
-# nodes floating at the pd edge that stalled ngspice (see Design failures), so it is one piece.
-MDZ_PIECES = 1
-MDZ_PITCH = 1.4
-
-
+# Mdz: one 0.15 um / 100 um device, since a stack of pieces in series left nodes floating at the
+# pd edge that stalled ngspice (see Design failures).
 def mdz(x, y):
-    pieces = [Device("nmos", {"w": "0.15u", "l": "100u", "ng": "1"}, x, y - k * MDZ_PITCH) for k in range(MDZ_PIECES)]
-    for k, (upper, lower) in enumerate(zip(pieces, pieces[1:])):
-        side = 1 if k % 2 == 0 else 0
-        a, b = upper.columns[side], lower.columns[side]
-        rect("m1", a.left, b.bottom, a.right, a.top)
+    piece = Device("nmos", {"w": "0.15u", "l": "100u", "ng": "1"}, x, y)
     xm = x + 50
-    for piece in pieces:
-        yc = piece.active.top + 0.4
-        rect("poly", xm - 0.15, piece.gates[0].top, xm + 0.15, yc)
-        contact(xm, yc)
-    rect("m1", xm - 0.08, pieces[-1].active.top + 0.27, xm + 0.08, pieces[0].active.top + 0.53)
-    drop(xm, pieces[0].active.top + 0.53, C5, "nbias", "lower")
-    # With an even number of pieces the stack starts and ends on the left; with one it ends on the right.
-    first = pieces[0].columns[0 if MDZ_PIECES % 2 == 0 else 1]
-    drop(first.center().x, first.top, C5, "ds", "lower")
-    # Substrate tie beside the stack, which also takes the stack's vss end.
-    tie = tap("p", "vss", x - 2.0, pieces[-1].active.bottom - 0.4, (MDZ_PIECES - 1) * MDZ_PITCH + 1.0, True, C6)
-    last = pieces[-1].columns[0]
-    rect("m1", tie.left + 0.17, last.bottom, last.right, last.top)
-    return pieces
+    yc = piece.active.top + 0.4
+    rect("poly", xm - 0.15, piece.gates[0].top, xm + 0.15, yc)
+    contact(xm, yc)
+    rect("m1", xm - 0.08, piece.active.top + 0.27, xm + 0.08, piece.active.top + 0.53)
+    drop(xm, piece.active.top + 0.53, C5, "nbias", "lower")
+    vss_end, ds_end = piece.columns
+    drop(ds_end.center().x, ds_end.top, C5, "ds", "lower")
+    # Substrate tie beside the device, which also takes its vss end.
+    tie = tap("p", "vss", x - 2.0, piece.active.bottom - 0.4, 1.0, True, C6)
+    rect("m1", tie.left + 0.17, vss_end.bottom, vss_end.right, vss_end.top)
+    return piece
 
 
 # COMPENSATION
-# Cm, Cc and Rs sit above the top channel, so m stays local and the out and n1 lanes stay short.
-# Rs is six straight 0.5 um / 80 um rhigh segments in series, each drawn at its own length, because
+# Cc and Rs sit above the top channel, so m stays local and the out and n1 lanes stay short.
+# Rs is six straight 0.5 um / 93.5 um rhigh segments in series, each drawn at its own length, because
 # the kit's LVS deck reads a bent rhigh at least w longer than drawn.
 RS_SEGMENTS = 6
+RS_LENGTH = 93.5
 RS_PITCH = 1.6
 
 
 def compensation(rs_x, y):
     cc = Device("cmim", {"w": "8.94u", "l": "8.94u"}, rs_x - 3.0 - 8.94, y + 0.6, anchor="mim")
-    cm = Device("cmim", {"w": "6.32u", "l": "6.32u"}, cc.active.left - 5.0 - 6.32, y + 0.6, anchor="mim")
-    segments = [Device("rhigh", {"w": "0.5u", "l": "80u", "b": "0", "ps": "0.18u"},
+    segments = [Device("rhigh", {"w": "0.5u", "l": f"{RS_LENGTH:g}u", "b": "0", "ps": "0.18u"},
                        rs_x, y + (RS_SEGMENTS - 1 - k) * RS_PITCH, 1, "polyres") for k in range(RS_SEGMENTS)]
     heads = [sorted(segment.columns, key=lambda box: box.left) for segment in segments]
     for k in range(RS_SEGMENTS - 1):
@@ -408,12 +397,6 @@ def compensation(rs_x, y):
     stack(xs, ym, "m5")
     rect("m5", cc.active.right, ym - 0.3, xs + 0.3, ym + 0.3)
 
-    # m: Cm's top plate over to Cc's bottom plate
-    xv, yv = cc.active.left - 2.9, cm.active.center().y
-    rect("m5", cc.active.left - 3.5, yv - 0.5, cc.active.left, yv + 0.5)
-    square("tv1", xv, yv, 0.42)
-    rect("tm1", cm.active.right - 1.0, yv - 0.9, cc.active.left - 2.0, yv + 0.9)
-
     # n1: Cc's top plate
     xt = cc.active.left + 3.2
     yt = C0.reach("n1", "upper", xt)
@@ -422,15 +405,9 @@ def compensation(rs_x, y):
     rect("m5", xt - 0.5, yt - 0.5, xt + 0.5, yt + 0.5)
     stack(xt, yt, "m5")
 
-    # vss: Cm's bottom plate
-    xb = cm.active.left + 1.0
-    yb = C0.reach("vss", "upper", xb)
-    rect("m5", xb - 0.4, yb - 0.3, xb + 0.4, cm.active.bottom)
-    stack(xb, yb, "m5")
-
     last = heads[-1][0]
     drop(last.center().x, last.bottom, C0, "out", "upper")
-    return cm, cc, segments
+    return cc, segments
 
 
 # MIM capacitors: (name, side, top plate net, bottom plate net)
@@ -477,15 +454,15 @@ cover("tgo", p2_tail.values(), 0.62)
 p2_o1, x = row(P2_O1, well.right + 0.62 + 2.2 + 0.31, p2_y, True, C2, C1, 1.0)
 well = cover("nwell", p2_o1.values(), 0.31)
 
-# Mz2 is 60 um long, so a well tie runs under it (LU.a), joined to its o1 end.
+# Mz2 is 60 um long, so a well tie runs under it (LU.a), joined to its o1 end on the right.
 mz2 = p2_o1["XMz2"]
-source, drain = mz2.columns
-tie = db.DBox(mz2.active.left, mz2.active.bottom - 0.85, drain.left - 0.6, mz2.active.bottom - 0.45)
+near, far = mz2.columns
+tie = db.DBox(near.right + 0.6, mz2.active.bottom - 0.85, mz2.active.right, mz2.active.bottom - 0.45)
 rect("activ", tie.left, tie.bottom, tie.right, tie.top)
 rect("nwell", tie.left - 0.3, tie.bottom - 0.3, tie.right + 0.3, tie.top)
 for index in range(int((tie.width() - 0.6) / 1.5) + 1):
-    square("cont", tie.left + 0.3 + index * 1.5, tie.center().y, 0.16)
-rect("m1", source.left, tie.center().y - 0.13, tie.right - 0.07, tie.center().y + 0.13)
+    square("cont", tie.right - 0.3 - index * 1.5, tie.center().y, 0.16)
+rect("m1", tie.left + 0.07, tie.center().y - 0.13, far.right, tie.center().y + 0.13)
 p2_o1r, x = row(P2_O1R, well.right + 0.31 + 2.2 + 0.31, p2_y, True, C2, C1, 1.0)
 cover("nwell", p2_o1r.values(), 0.31)
 
@@ -504,8 +481,8 @@ y = C5.place(dac_y + 0.34 - 1.8)
 stack_top = y - 1.5
 fingers, band = dac(X0 + 1.5, dac_y)
 
-y = C6.place(stack_top - (MDZ_PIECES - 1) * MDZ_PITCH - 1.0)
-pieces = mdz(X0 + 2.5, stack_top)
+y = C6.place(stack_top - 1.0)
+mdz(X0 + 2.5, stack_top)
 caps = capacitors(X0 + 1.0, y - 2.0)
 
 # RISERS
@@ -513,7 +490,7 @@ caps = capacitors(X0 + 1.0, y - 2.0)
 # edge, which keeps both nets short.
 RISERS = {"out": (p1["XMpout"].active.right + n1["XM12"].active.left) / 2, "n1": p2_o1["XDa"].active.center().x,
           "mir": p1["XM8"].active.center().x}
-cm, cc, segments = compensation(RISERS["out"] + 0.3, 1.0)
+cc, segments = compensation(RISERS["out"] + 0.3, 1.0)
 
 # LANES
 # Every other net with tracks in more than one place gets a vertical Metal3 lane at the left edge,

@@ -17,7 +17,7 @@ between rows.
      (run low)        |              from the o1 clamp            well on vint) and replica 0.15/12
           |           |                 |                        returning through Md to col
           +--> error_amp: hv PMOS input at ground, folded cascode -> o1 -> PMOS CS stage -> out
-               Cc + 1.55 MOhm rhigh + tracking PMOS (copy of Iph), 5-bit DAC, --[gate switch]--> gate
+               Cc + 1.8 MOhm rhigh + tracking PMOS (copy of Iph), 5-bit DAC, --[gate switch]--> gate
                half-step cell, output preset, anti-windup clamp,                gate hold to vdd
                1 pF on nbias and ncas
                           |                                                     |
@@ -36,32 +36,31 @@ samples a corner where a row has samples. Corners: tt (1.2 V, 27 C), ss_cold (1.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | channel_tt: whole channel, charge error at 1 nA | 5 % | 1.06 | | | met |
-| channel_step: settling of a 1% step at 1 nA | 300 us | 2.4 | 2.9 | none | open |
-| vph_50p: worst \|Vph\| at 50 pA after trim, 10 samples | 1.5 mV | 0.56 | 0.54 | 0.99 | met |
-| vph_50n: worst \|Vph\| at 50 nA after trim, 10 samples | 1.5 mV | 1.26 | 2.47 | 1.33 | open |
-| ierr_50p: injected-current error at 50 pA | 5 % | 1.61 | 1.36 | 3.42 | met |
-| ierr_50n: injected-current error at 50 nA | 5 % | 1.17 | 1.23 | 1.15 | met |
-| ierr_1p: error at 1 pA (stretch) | 10 % | 40 | 18 | 190 | missed |
-| pm_1p: loop phase margin at 1 pA | 45 deg | 56.1 | 59.6 | none | open |
-| pm_100n: loop phase margin at 100 nA | 45 deg | 55.4 | 53.9 | 48.2 | met |
-| settle: 1% settling after 50 nA to 50 pA | 300 us | 173 | 138 | 184 | met |
-| settle_fast (stretch) | 100 us | 173 | 138 | 184 | missed |
-| wake: wake-up at 1 nA | 30 us | 20.9 | 32.0 | 27.2 | open |
-| idd_active: active supply, reference included | 8 uA | 5.93 | | | met |
-| idd_pd: power-down supply | 100 nA | | | 81.3 | met |
-| pm_sweep: least margin, 1 pA to 100 nA | 45 deg | 34.2 | -12.2 | 0 | open |
-| wake_col_peak: column peak at wake-up | 5 mV | 0.33 | 0.33 | 1.71 | met |
-| wake_samples: wake-up on every trimmed sample | 30 us | 35.6 | 41.5 | 32.4 | open |
-| trim_residual: residual in steps, 10 samples | +/- 0.55 | -0.32 to 0.45 | -0.50 to 0.36 | -0.24 to 0.53 | met |
-| pm_100n_drawn: margin at 100 nA, extracted amplifier alone | 45 deg | 55.4 | 53.9 | 48.2 | met |
+| channel_step: settling of a 1% step at 1 nA | 300 us | none | none | none | open |
+| vph_50p: worst \|Vph\| at 50 pA after trim, 10 samples | 1.5 mV | 3.40 | 7.78 | 0.75 | open |
+| vph_50n: worst \|Vph\| at 50 nA after trim, 10 samples | 1.5 mV | 2.64 | 7.17 | 1.81 | open |
+| ierr_50p: injected-current error at 50 pA | 5 % | 1.61 | 1.25 | 3.38 | met |
+| ierr_50n: injected-current error at 50 nA | 5 % | 1.14 | 1.20 | 1.13 | met |
+| ierr_1p: error at 1 pA (stretch) | 10 % | 40 | 13 | 209 | missed |
+| pm_1p: loop phase margin at 1 pA | 45 deg | 51.7 | 59.9 | none | open |
+| pm_100n: loop phase margin at 100 nA | 45 deg | 57.5 | 61.2 | 47.1 | met |
+| settle: 1% settling after 50 nA to 50 pA | 300 us | 211 | 209 | 219 | met |
+| settle_fast (stretch) | 100 us | 211 | 209 | 219 | missed |
+| wake: wake-up at 1 nA | 30 us | 25.1 | 24.9 | 28.7 | met |
+| idd_active: active supply, reference included | 8 uA | 5.74 | | | met |
+| idd_pd: power-down supply | 100 nA | | | 89.0 | met |
+| pm_sweep: least margin, 1 pA to 100 nA | 45 deg | 39.0 | 23.9 | 0 | open |
+| wake_col_peak: column peak at wake-up | 5 mV | 0.40 | 0.27 | 2.24 | met |
+| wake_samples: wake-up on every trimmed sample | 30 us | 38.9, one none | 30.02, one none | 33.2 | open |
+| trim_residual: residual in steps, 10 samples | +/- 0.55 | -0.53 to 2.88 | -0.56 to 7.48 | -0.49 to 0.43 | open |
+| pm_100n_drawn: margin at 100 nA, extracted amplifier alone | 45 deg | 57.5 | 61.2 | 47.1 | met |
 | model, logic bench, reset test, flow | | | | | not built |
 
 pm_100n_drawn is the loop bench under `signoff/error_amp.toml`, the same deck on the same extracted
-netlist. pm_sweep, wake_col_peak, wake_samples and trim_residual are the project's own rows. On the
-schematic the same circuit gives pm_sweep 51.7 deg at tt and 33.7 at ss_cold, and wake 20.8, 20.2 and
-26.0 us (`signoff sim signoff/binzero.toml settle wake channel loop --schematic -j 8`); the
-difference is the drawn amplifier's wiring (Design failures, under the loop margin at 1 to 3 nA at
-ss_cold).
+netlist. pm_sweep, wake_col_peak, wake_samples and trim_residual are the project's own rows. The
+samples that miss vph_50p, trim_residual and part of vph_50n and wake_samples are those whose
+untrimmed offset lies beyond the trim range (sample 8 at tt and ss_cold). The schematic was not rerun
+on this revision; Design failures keeps the schematic figures of earlier revisions.
 
 ## Use
 

@@ -47,7 +47,7 @@ A select line at vdd makes the selected switch tunnel about 20 pA into the colum
 - int_rst_n falls only while pd is high, and stays low through wake-up, so the wake-up current
   flows in the reset switch and not into Cint.
 - After pd falls the logic raises run two synchroniser clocks and four wake clocks later (5 to
-  6 us), and run releases clamp, hold and gate switch together. The loop has settled about 25 us
+  6 us), and run releases clamp, hold and gate switch together. The loop has settled 25 to 29 us
   after pd falls at 1 nA.
 - int_rst_n rises to start integration, at least 30 us after pd falls. The column must not be
   disturbed by a reset while the loop runs.
@@ -69,7 +69,7 @@ the column about 25 mV high.
 | Cint | 1.00 pF cap_cmim (25.82 um square), reset to vdd by an sg13_hv_pmos |
 | buffer | sg13_lv_pmos 0.15 um / 6 um, n-well on vint, with a 0.15 um / 12 um replica carrying a third of the photocurrent back to the column |
 | amplifier | sg13_hv_pmos input pair at ground, folded cascode (1.2 uA tail), PMOS common-source stage at 1.8 uA |
-| compensation | Cc 120 fF in series with Rs, a 0.5 um / 480 um rhigh (1.55 MOhm at tt, 1.05 at ff_hot, 2.0 at ss_cold) with 60 fF (Cm) from its Cc end to vss, and a tracking PMOS (1 um / 1 um) at Vds = 0, whose resistance falls as 1/Iph down to a floor near 150 MOhm; Cz 2 pF from the column to vss |
+| compensation | Cc 120 fF in series with Rs, a 0.5 um / 561 um rhigh (1.8 MOhm at tt, 1.2 at ff_hot, 2.3 at ss_cold), and a tracking PMOS (1 um / 1 um) at Vds = 0, whose resistance falls as 1/Iph down to a floor near 150 MOhm; Cz 2 pF from the column to vss |
 | column sink | anti-windup clamp on o1, mirrored at 0.8 into an sg13_hv_nmos sink on the column, with a dead zone of 2 nA of clamp current (a 0.15 um / 100 um NMOS) |
 | bias decoupling | 1 pF cap_cmim from nbias and from ncas to vss inside the amplifier |
 | trim DAC | 5 bits of 1 um / 16 um fingers, 4.9 nA a unit, about 1.25 mV a step at tt, half-step cell in trim |
@@ -79,20 +79,25 @@ the column about 25 mV high.
 
 - Every channel figure comes from the drawn error amplifier's extracted netlist (capacitance only),
   with the other blocks as schematics.
-- At ss_cold the drawn amplifier's wiring costs the loop most of its margin between 10 pA and 30 nA
-  (28.8 deg at 1 nA, top of the swing, against 71 on the schematic; the gain returns above 0 dB at
-  10 and 30 nA). Wake-up there takes 32.0 us, over the 30 us limit, up to 41.5 us on mismatch
-  samples with large trim codes, and |Vph| at 50 nA reaches 2.47 mV on one sample of ten.
+- The trim range is about +/-17 mV at ss_cold and the untrimmed offset spreads by about 8 mV (one
+  sigma over thirty samples), so one sample in ten at tt and ss_cold cannot be trimmed and keeps a
+  few mV on the column (vph_50p, vph_50n, trim_residual and wake_samples are open for it).
+- The second stage's own loop through Rs, Cc and the tracking PMOS has a resonance near 4 MHz that
+  sits within 3 dB of 0 dB on mismatch samples at ss_cold, and above it on one seed of five. A 60 fF capacitor at m made it
+  oscillate on ss_cold samples (four of ten over the vph_50n limit) and was removed, which leaves 38 to 43 deg at 10 to 30 nA at
+  ff_hot. |Vph| at 50 nA reaches 1.55 to 1.81 mV on six samples that are in the trim range, and
+  wake-up takes up to 38.9 us on one tt sample.
+- The whole channel's 1% step at 1 nA gives no settling figure: 300 us after the step the current
+  sits 1.0 to 1.2 pA away from the current before the step plus the step, against a band of 1 pA.
 - 1 pA cannot be held at ff_hot. The buffer at Vsg = 0 (8.5 pA at the top of the swing) and the drain
   junctions of the buffer and its replica inject more than the photocurrent, so the column sink holds
   the column instead of the loop. pm_1p has no figure there and the current error at 1 pA is large.
-- The least phase margin over the photocurrent sweep is below 45 deg at ss_cold (30 to 100 pA) and
-  among the points at ff_hot that have an operating point, because the tracking resistance falls as
-  1/Iph where the margin asks for Iph^-1/2.
-- The loop is sensitive to the series resistance Rs. rhigh spreads from 1.05 MOhm at ff_hot to
-  2.0 MOhm at ss_cold, and at the upper end the loop gain comes back above 0 dB at 10 nA, top of the
-  swing.
-- Settling after a 50 nA to 50 pA step is 140 to 190 us, so the 100 us stretch goal is missed. The
+- The least phase margin over the photocurrent sweep is 39.0 deg at tt and 23.9 at ss_cold (30 to
+  100 pA, top of the swing), because the tracking resistance falls as 1/Iph where the margin asks for
+  Iph^-1/2, and because the 60 um floor device Mz2 acts as a distributed RC line there.
+- The loop is sensitive to the series resistance Rs, a rhigh that spreads from 1.2 MOhm at ff_hot to
+  2.3 MOhm at ss_cold.
+- Settling after a 50 nA to 50 pA step is 209 to 219 us, so the 100 us stretch goal is missed. The
   last part of the settling is the sink's slow removal of the charge left by the step and the
   integrator-like tail of the loop at 50 pA, whose crossover lies near 50 kHz.
 - The current error at 1 pA (a stretch goal) is set by leakage into and out of the column: gate

@@ -181,10 +181,19 @@ All runs are schematic runs at tt unless a corner is named.
   51.9. 1.4 um gained at ss_cold (37.8) but lost at tt (43.4) and at 100 nA, ff_hot (47.9). With Mz at 1.0 um the
   wake-up on ff_hot sample 1 took 30.4 us, so Mz stays 0.7 um. A shorter Rs (0.8 MOhm) cost pm_100n
   at ff_hot (43.4 deg).
-- Attempt 6 (this revision): Rs as a 1.55 MOhm rhigh with 60 fF at m, Mz at 1.0 um, and 1 pF on
+- Attempt 6: Rs as a 1.55 MOhm rhigh with 60 fF at m, Mz at 1.0 um, and 1 pF on
   nbias and ncas (entries below). On the schematic the least margin is 51.7 deg at tt and 33.7 at
   ss_cold (10 to 100 pA, top); on the extracted amplifier 34.2 at tt (100 pA, top), -12.2 at
   ss_cold (30 nA, top) and 0 at ff_hot.
+- Attempt 7 (this revision): M12 drawn as its schematic's 0.5 um fingers, n1 shortened, no Cm and a
+  1.8 MOhm Rs (entries below). On the extracted amplifier the least margin is 39.0 deg at tt
+  (100 pA, top), 23.9 at ss_cold (30 pA, top) and 0 at ff_hot, and from 1 to 100 nA it is at least
+  50.4 at tt, 52.1 at ss_cold and 39.0 at ff_hot (10 nA, bottom). From 10 to 300 pA the 60 um Mz2
+  acts as a distributed RC line rather than a resistor: an ideal 150 MOhm in its place gives 63 deg
+  at 10 and 100 pA on the ss_cold schematic, against 39.6 and 38.7. A short floor device driven by
+  its own diode and a 50 um current source lifted ss_cold to 54 deg and more but lost up to
+  36 deg at tt (3 pA, bottom) and 29 at ff_hot (100 pA, bottom), because its weak-inversion floor spreads
+  with the corners (schematic).
 - Not fixed: all three corners stay listed on the extracted amplifier. A square-root tracking law
   (the copy through a diode pair in series, or a second-stage current that follows the
   photocurrent) and the drawn amplifier's inner wiring are the next steps.
@@ -268,17 +277,53 @@ All runs are schematic runs at tt unless a corner is named.
   column peak at trim exit 0.34 mV at tt, settle 137, 152 and 135 us, channel_step 2.4 to 3.0 us.
 
 ## Loop margin at 1 to 3 nA at ss_cold on the extracted amplifier
-- Seen: with the lanes fixed, the extracted loop at ss_cold holds 28.9 deg at 1 nA and 23.7 at 3 nA,
-  top of the swing, against 71.4 and 76.2 on the schematic, and wake at ss_cold is 31.4 us.
-- Analysis: copies of that loop deck with parasitics removed: without the coupling capacitances
-  (only those to vdd and vss kept) 38.6 and 23.9 deg; without any extracted capacitance 50.6 and
-  60.2. So the grounded wiring of the inner nodes (21 fF on o1r, 18 on fold1, 16 on track, 12 on
-  x2 and aw, 11 on o1) costs most of it. The rest lies in the extracted devices themselves, whose
-  junction areas and finger splits differ from the schematic's; which of them matters was not
-  isolated.
-- Tried: (1) 1 pF on nbias and ncas (entry above), which lifted 10 and 30 nA; (2) quiet neighbours
-  for col and ds, which restored the column's charge figures but not this margin.
-- Not fixed in this revision; see the pending list for the figures it leaves.
+- Seen: with the lanes fixed, the extracted loop at ss_cold held 28.8 deg at 1 nA, top of the swing,
+  against 71.4 on the schematic, the loop gain came back above 0 dB at 10 and 30 nA (top), and wake
+  at ss_cold was 32.0 us.
+- Analysis: copies of the ss_cold loop deck at 1 nA and 10 nA, top of the swing, with the schematic's
+  devices swapped one group at a time for their extracted fingers (every extracted capacitance
+  removed). Only M12 moved the margin: 47.7 deg at 1 nA with its extracted fingers, 71.4 with the
+  schematic's. The schematic draws M12 as sixteen 0.5 um fingers, like its replica Mbl, and the
+  layout had four 2 um fingers. LVS merges parallel fingers, so it passed. The narrow fingers
+  carry less current for the same W/L, so with the wide ones o1 sat 9 mV below its replica o1r
+  instead of 5 mV above it. Mz's gate hangs a diode drop below o1r, so those 14 mV raised Mz's
+  resistance 1.5 times and pushed the crossover towards the second stage's pole.
+- Analysis, second part: with M12 matched, removing the capacitances of one net at a time showed
+  the ring at 10 nA coming from n1 (14 fF in all). Mz2's n1 end lay 60 um from Mz and Da, so n1 ran
+  along the whole row. At 10 nA, Mz is 2.5 MOhm, and n1's capacitance to ground lets o1's impedance
+  rise again above the zero.
+- Fix: M12 is drawn as sixteen 0.5 um fingers, and Mz2 is turned round so its n1 end lies beside Da
+  (n1 10 fF). Copies of the ss_cold loop deck on that extracted netlist, top of the swing: 57.5 deg at
+  1 nA, 72.2 at 3 nA, 72.8 at 10 nA and 63.6 at 30 nA, one crossing each. wake at ss_cold came to
+  24.8 us (`signoff sim signoff/binzero.toml wake --corner ss_cold`, extracted). The next entry
+  changed Cm and Rs after this.
+
+## Second stage's loop above 0 dB on ss_cold mismatch samples
+- Seen: with the entry above, the trimmed bench at ss_cold gave vph_50n over 1.5 mV on four of ten
+  samples. On sample 2 the column and the output oscillate at about 700 kHz (col within -1.4 and
+  +1.3 mV, out within 0.39 and 0.73 V) from the wake-up of the 50 nA row to the end of its window.
+  The same loop deck at nominal ss_cold settles after steps of up to 50 nA.
+- Analysis: the loop deck with the kit's mismatch models and seeds 1 to 6 (extracted amplifier, ss_cold,
+  top of the swing) has negative margin from 10 to 50 nA on seeds 2 and 4 and 1.9 deg on seed 6. On
+  seed 2 the loop gain from 0.3 to 2 MHz is 4 dB above seed 1's, and a resonance near 3 to 4 MHz
+  rises above 0 dB. The resonance belongs to the second stage's own loop through Rs, Cc and Mz: it
+  grows with n1's capacitance and with Cm, and falls with o1's.
+- Tried, each on seeds 2 and 4 (10 to 100 nA) and nominal ff_hot at 100 nA: Cm of 60, 20, 13.5, 10
+  and 7.5 fF and none (seed 2 stable from 13.5 fF down, with the resonance 0.2 dB under 0 dB at
+  13.5; pm_100n at ff_hot 49.2 with 60 fF, 45.3 with 13.5 and 43.5 with none); Cm at the middle
+  and at the out end of Rs, and Cm through a series resistor (no better); Mz at 2 um (seeds still
+  unstable); Cz of 2.5 pF (ff_hot worse); 15 and 30 fF more on o1 (little change); a wider gate
+  switch (seed 7 worse).
+- Fix: no Cm, and Rs one sixth longer (0.5 um / 561 um as six 93.5 um segments, 1.8 MOhm at 27 C).
+  On the new extracted netlist, nominal: pm_100n 57.5 deg at tt, 61.2 at ss_cold and 47.1 at
+  ff_hot. With mismatch at ss_cold, seeds 2, 4 and 6 hold at least 45.8 deg from 3 to 100 nA.
+- Not fixed: seed 7 of the same deck has the resonance just above 0 dB at 50 nA (-14.4 deg, a
+  crossing pair at 4.44 and 4.48 MHz), so the margin against mismatch is about 0 to 3 dB at
+  ss_cold. In the full run on this revision no trimmed sample oscillates at ss_cold, but without Cm
+  the ff_hot margin at 10 to 30 nA is 38 to 43 deg, and vph_50n is over its limit on four ff_hot
+  samples (vph_50n entry). Which devices' mismatch moves the mid-band gain was not isolated; the tracking
+  PMOS's gate drive (o1 minus track) differs by up to 19 mV between the seeds, but seeds with the
+  same drive fall on both sides.
 
 ## vph_50n over its limit at ss_cold
 - Seen: on the extracted amplifier, ten samples a corner, |Vph| at 50 nA reaches 2.47 mV at
@@ -293,5 +338,36 @@ All runs are schematic runs at tt unless a corner is named.
   loop rang at 30 to 50 nA. (2) Quiet neighbours for col and ds on the drawn amplifier. The figures
   above come from the run after both (`signoff sim signoff/binzero.toml trimmed inject loop settle
   wake supply channel -j 8`).
-- Not tried yet: the ss_cold margin on the extracted amplifier (entry above), a wider tail for a
-  larger gm1 (about 1.2 uA of the 2 uA left under idd_active), or a finer trim step.
+- Attempt 3: M12 drawn as its schematic's fingers, n1 shortened, no Cm and a 1.8 MOhm Rs (entries
+  above). The full run on this revision (`signoff sim signoff/binzero.toml trimmed inject loop settle
+  wake supply channel -j 8`, extracted; the mismatch draws fall on the devices in netlist order, so
+  these samples are new draws) has no oscillating sample at ss_cold, where every sample in the trim
+  range is within 1.48 mV. It has 1.55 to 1.81 mV on tt samples 1 and 9 and on ff_hot samples 1, 3, 6
+  and 9, where pm_sweep at 10 to 30 nA is 38 to 43 deg at ff_hot without Cm, and 2.64 and 7.17 mV on
+  the samples beyond the trim range (next entry).
+- Not fixed. Still untried: a wider tail for a larger gm1 (about 2 uA left under idd_active, but the
+  trim step scales as 1/gm1), and a finer trim step.
+
+## Trim range short of the offset spread
+- Seen: in the full run on this revision, sample 8 has an untrimmed offset of 21.0 mV at tt, 23.3 at
+  ss_cold and 19.4 at ff_hot. The search ends at code 31 with 2.88 and 7.48 steps left at tt and
+  ss_cold, so vph_50p, vph_50n and trim_residual fail there and the wake-up leaves the column 3.4 mV
+  high. Over the thirty samples the untrimmed offset has a standard deviation of about 8 mV.
+- Cause: the step is near 1.25 mV at tt only (1.02 to 1.45 mV on the samples). The DAC's unit current is a fixed fraction of the bias
+  current, while gm1 of the weak-inversion input pair grows as 1/T, so a step is 0.87 to 1.31 mV at
+  ss_cold and 1.29 to 1.74 mV at ff_hot on the samples, and 31 steps reach about +/-17 mV at
+  ss_cold. The spread of the step across samples comes from the DAC fingers and the pair.
+- Not fixed in this revision. The next step is a DAC bias that follows gm1 over temperature, so the
+  range stays near +/-20 mV at every corner, and a larger input pair for a smaller offset spread.
+
+## channel_step without a figure
+- Seen: in the full run on this revision the channel bench prints no step_settle at any corner. The
+  current in the last 50 us lies 1.0 to 1.2 pA above the current before the step plus the 10 pA
+  stepped, against a band of 1 pA (step_pa 11.01 at tt, 11.19 at ss_cold, 11.09 at ff_hot).
+- Analysis (ff_hot, the revision with 60 fF at m, a copy of the channel deck with its waveforms
+  written out): before the step the current is still falling from 997 pA to 987 pA in the 30 us
+  after the integrator reset is released, and after the step it rises slowly by 1.2 pA while vint
+  falls from 1.29 to 0.93 V. A device bench of the buffer alone at ff_hot, near 0.85 nA, shows its
+  gate current changing by 0.5 pA over the same swing, which explains part of the drift.
+- Not fixed. Measuring the current before the step later after the release, or a larger step, would
+  change the row's bench, which stays as it is; the drift and the release tail are the design's.

@@ -23,7 +23,7 @@ trim must hold at every current.
 - **Cz at the buffer:** 2 pF of cap_cmim from the column to vss. It sets Ccol near 2.15 pF whatever the
   pixel array adds, which puts the plant's unity gain at 100 nA below the second pole. The path from
   the column into the folding node is removed (its zero sat within a factor of two of its own pole).
-- **Tracking nulling resistance:** Rz = R_s + R_t. R_s is a 1 MOhm rppd in this plan (built as a 1.55 MOhm rhigh with 60 fF at its Cc end, once the
+- **Tracking nulling resistance:** Rz = R_s + R_t. R_s is a 1 MOhm rppd in this plan (built as a 1.8 MOhm rhigh, once the
   drawn rppd proved too lossy; see Design failures). R_t is a PMOS at Vds = 0
   whose gate sits one diode drop below a replica of o1. That diode carries a copy of the photocurrent,
   so R_t = Ut/Icopy. A second, fixed pair in parallel caps R_t near 150 MOhm at the lowest currents.
