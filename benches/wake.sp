@@ -29,12 +29,11 @@ Xarray col pix0 vddd 0 lit_column
 Iph0 pix0 0 pwl(0 50p 2u 50p 2.01u 1n)
 
 * LOGIC AND TESTER
-* The clock is made in the digital domain, because it reaches only the logic. The search runs at
-* 2 MHz to shorten the run (trimmed finds the same code at 1 MHz on every sample), and the clock
-* drops to 1 MHz at 281 us, before trim exit. Rising edges then fall at 0.5 us past every microsecond.
-Vosc osc 0 pwl(0 0 281u 0 281.01u 1)
+* The clock is made in the digital domain, because it reaches only the logic. It runs at 1 MHz,
+* the search's rate in the datasheet, and its rising edges fall at 0.5 us past every microsecond.
+Vosc osc 0 0
 aclock osc clk clock_source
-.model clock_source d_osc(cntl_array=[0 1] freq_array=[2e6 1e6] duty_cycle=0.5 init_phase=0
+.model clock_source d_osc(cntl_array=[-1 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0
 + rise_delay=1n fall_delay=1n)
 Vrstn rstnin 0 pwl(0 0 3u 0 3.002u {vdd})
 Xdrstn rstnin rst_n vddd 0 driver
@@ -45,11 +44,11 @@ Xtester code0 code1 code2 code3 code4 done 0 fuse0 fuse1 fuse2 fuse3 fuse4 vddd 
 * A trim row that integrates for 100 us, then power-down and the row under test. pd falls 20 ns
 * after a rising clock edge, the worst phase for the wake sequencer. The reset is held for 100 us
 * after that edge and released to start integration.
-Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.002u 0 430u 0 430.002u {vdd} 480.52u {vdd} 480.522u 0)
+Vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.002u 0 690u 0 690.002u {vdd} 740.52u {vdd} 740.522u 0)
 Xdpd pdin pd vddd 0 driver
-Vtm tmin 0 pwl(0 0 10u 0 10.002u {vdd} 290u {vdd} 290.002u 0)
+Vtm tmin 0 pwl(0 0 10u 0 10.002u {vdd} 550u {vdd} 550.002u 0)
 Xdtm tmin tm vddd 0 driver
-Vrst rstin 0 pwl(0 0 330u 0 330.002u {vdd} 431u {vdd} 431.002u 0 580.52u 0 580.522u {vdd})
+Vrst rstin 0 pwl(0 0 590u 0 590.002u {vdd} 691u {vdd} 691.002u 0 840.52u 0 840.522u {vdd})
 Xdrst rstin int_rst_n vddd 0 driver
 
 .control
@@ -57,7 +56,7 @@ set num_threads=1
 save v(col) v(vdd) i(vreset) i(vcbot) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4)
 * tstop stays at 0 if the transient stops before its first point.
 let tstop = 0
-tran 1u 600u
+tran 1u 860u
 let tstop = time[length(time) - 1]
 let inj = i(vreset) - i(vcbot)
 let supply = v(vdd)[0]
@@ -78,10 +77,10 @@ end
 
 * COLUMN PEAKS
 meas tran tpd when v(pd)=0.6 fall=2
-meas tran peak_trim_exit max v(col) from=290u to=330u
-meas tran peak_first_release max v(col) from=330u to=430u
-meas tran peak_wake max v(col) from=tpd to=580.52u
-meas tran peak_release max v(col) from=580.52u to=600u
+meas tran peak_trim_exit max v(col) from=550u to=590u
+meas tran peak_first_release max v(col) from=590u to=690u
+meas tran peak_wake max v(col) from=tpd to=840.52u
+meas tran peak_release max v(col) from=840.52u to=860u
 
 * WAKE-UP
 * The column must hold within 2 mV and the current within 3% of 1 nA. Both are judged until the
@@ -101,7 +100,7 @@ meas tran ifinal avg inj from=$&tfinal to=$&tend
 meas tran vfinal avg v(col) from=$&tfinal to=$&tend
 let wake = (tlast - tpd)*1e6
 
-if tstop < 599e-6
+if tstop < 859e-6
   echo "wake: no figures, the run stopped early"
 else
   echo "trim_code = $&code"

@@ -22,8 +22,10 @@ entered the channel benches, and on its extracted netlist where marked so.
        the balance point and leaves up to a whole step.
      - high
      - Half-step cell on the mirror-side folding node, on only while tm is high.
-     - Row trim_residual on ``trimmed``, ten samples at each corner: -0.43 to +0.48 steps after
-       the DAC was rebuilt of 1 um / 16 um fingers (it was -0.71 to +0.46 before). The logic smoke
+     - Row trim_residual on ``trimmed``, ten samples at each corner: -0.45 to +0.43 steps on 29 of
+       30 samples on the extracted amplifier, and +0.61 on tt sample 3, where one decision was not
+       settled within its bit (DR-2). It was -0.71 to +0.46 before the DAC was rebuilt of
+       1 um / 16 um fingers. The logic smoke
        test checks codes 17 and 6 from balance points 16.7 and 5.6. The self-checking logic bench
        with offsets at k +/- 0.45 and k +/- 0.55 steps is not built yet (pending).
    * - DR-2
@@ -31,10 +33,12 @@ entered the channel benches, and on its extracted netlist where marked so.
        comparator in a short bit time, so the search has an undecided band.
      - medium
      - 100 clocks of 1 us a bit, so 0.05 mV crosses the threshold from the previous rail.
-     - ``trimmed`` runs the search at 2 MHz, pulses rst_n and runs it again at 1 MHz on the same
-       logic instance, on every sample and corner, and prints code, code_2mhz and
-       search_mismatch. The channel then works on the 1 MHz code. search_mismatch is 0 on all
-       thirty runs, so ``wake`` runs its search at 2 MHz to shorten the run.
+     - ``trimmed`` runs the search at 500 kHz, pulses rst_n and runs it again at 1 MHz on the same
+       logic instance, on every sample and corner, and prints code, code_500khz and
+       search_mismatch. The channel then works on the 1 MHz code. search_mismatch is 0 on 29 of
+       the thirty runs and 1 on tt sample 3, where a decision with about 0.14 mV of overdrive,
+       started from a rail, was not settled in 100 us (Design failures). The check searched at
+       2 MHz before, which took ngspice six times as long as the same stretch at 500 kHz.
    * - DR-3
      - Cz from o1 closes a positive loop through the buffer, and a probe at the amplifier input
        cannot see it.
@@ -152,9 +156,8 @@ entered the channel benches, and on its extracted netlist where marked so.
      - Anti-windup clamp on o1 mirrored into a thick-oxide column sink; row timing with pd between
        rows and the reset held through wake-up (datasheet).
      - Every channel bench prints the column's positive peak at each event. On the extracted
-       amplifier: wake_col_peak 0.27 to 2.24 mV, the step in ``settle`` 5.0 to 6.1 mV, trim exit at
-       most 3.0 mV and wake-up at most 2.5 mV on the trimmed samples in the trim range (sample 8 at
-       tt and ss_cold keeps its untrimmed offset, up to 8.8 mV). ``channel``'s first wake-up, before any search, reads code 0 on the fuse pins and
+       amplifier: wake_col_peak 0.35 to 2.47 mV, the step in ``settle`` 5.1 to 6.1 mV, and on the
+       thirty trimmed samples trim exit at most 3.4 mV and wake-up at most 2.7 mV. ``channel``'s first wake-up, before any search, reads code 0 on the fuse pins and
        peaks near 25 mV, which is that code's offset, not charge.
    * - FC-6
      - settle, channel_step and wake print figures that their windows do not support.
@@ -168,8 +171,9 @@ entered the channel benches, and on its extracted netlist where marked so.
      - medium
      - PMOS common-source second stage, so o1 sits one Vsg below vdd.
      - ``loop`` printed o1 (0.82 to 0.84 V at tt) and fold1 (0.24 V) on the schematic, so M5 kept
-       about 0.58 V at tt; it no longer reads them, since the extracted amplifier's inner nets have
-       other names. Row trim_residual on ten samples a corner.
+       about 0.58 V at tt. A copy of the loop deck on the extracted amplifier reads o1 at 0.81 to
+       0.83 V at tt and 1 pA, and a DC deck of the amplifier in trim mode reads fold1 at 0.22 to
+       0.26 V over the corners (schematic). Row trim_residual on ten samples a corner.
    * - FC-8
      - Vph was read at the column over part of the swing.
      - medium
@@ -192,7 +196,7 @@ entered the channel benches, and on its extracted netlist where marked so.
      - The replica's drain node may add a slow tail after the step.
      - medium
      - None needed.
-     - ``settle``: the 50 nA to 50 pA step settles to 1% in 209 to 219 us on the extracted amplifier.
+     - ``settle``: the 50 nA to 50 pA step settles to 1% in 222 to 232 us on the extracted amplifier.
    * - R3-3
      - Rz at 1 pA sits below its window.
      - medium

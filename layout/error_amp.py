@@ -197,16 +197,16 @@ def cover(layer, items, margin):
 # tracks nearest their own row, because long drops beside vdd and vss loaded out with 20 fF.
 
 C0 = Channel(["out", None, "n1", None, "vss"],
-             ["vdd", "ds", None, "runb", "nr", "preset", "top1", "presetb", "top2", "vb", "c0b", "c1b", "c2b", "c3b", "c4b",
+             ["vdd", "nsink", "ds", None, "runb", "nr", "preset", "top1", "presetb", "top2", "vb", "c0b", "c1b", "c2b", "c3b", "c4b",
               "hb", "tail", None, "aw", None, "o1r", None, "mir", None, "o1", None, "out"])
 C1 = Channel(["o1", "pbias", "mir", "pcas", None, "o1r", None, "aw", None, "run", "tm", "preset", "presetb",
               "code0", "code1", "code2", "code3", "code4", "half"],
              [None, "col", "vss", "fold1", "runb", "n1", None, "x2", None, "track"])
 C2 = Channel(["fold1", None, "fold2", None, "tail", None, "o1", None, "n1", None, "o1r", None, "o1s", None,
               "track", None, "x2"],
-             ["vss", "ds", None, "col", None, None, "track", None, "x2", None, "o1r", None, "vb", None, "aw", None, "o1", None,
+             ["vss", "nsink", "ds", None, "col", None, None, "track", None, "x2", None, "o1r", None, "vb", None, "aw", None, "o1", None,
               "mir", None, "fold2", None, "fold1", None, "out"])
-C3 = Channel(["nbias", "ncas", "fold1", "vss", "runb", "ds", "vb"],
+C3 = Channel(["nsink", "nbias", "ncas", "fold1", "vss", "runb", "ds", "vb"],
              ["run", "runb", "tm", "preset", "code0", "code1", "code2", "code3", "code4", "half",
               "c0b", "c1b", "c2b", "c3b", "c4b", "hb"])
 C4 = Channel(["fold1", "vss", "fold2", "runb", "o1", "vb", "preset", "presetb", "c0b", "c1b", "c2b",
@@ -222,6 +222,7 @@ CHANNELS = [C0, C1, C2, C3, C4, C5, C6]
 P1 = [
     ("t1", "ntap", "vdd"),
     ("XMtail", "pmos", 0.5, 0.5, ["vdd", "tail"] * 4 + ["vdd"], ["pbias"] * 8),
+    ("XMsp", "pmos", 0.5, 0.5, ["vdd", "nsink", "vdd"], ["pbias"] * 2),
     ("XMbi", "pmos", 0.5, 2, ["vdd", "vb"], ["pbias"]),
     ("XM7", "pmos", 2, 1, ["vdd", "top1", "vdd"], ["mir"] * 2),
     ("XM9", "pmos", 2, 0.5, ["top1", "o1", "top1"], ["pcas"] * 2),
@@ -243,12 +244,13 @@ P1 = [
     ("t4", "ntap", "vdd"),
 ]
 
-# The input pair is ABBA ABBA in one active, with a shorted dummy at each end.
-PAIR_NETS = ["fold1", "fold1", "tail", "fold2", "tail", "fold1", "tail", "fold2", "tail", "fold1", "fold1"]
-PAIR_GATES = ["fold1", "col", "vss", "vss", "col", "col", "vss", "vss", "col", "fold1"]
+# The input pair is ABBA four times in one active, with a shorted dummy at each end.
+PAIR_NETS = ["fold1"] + ["fold1", "tail", "fold2", "tail"] * 4 + ["fold1", "fold1"]
+PAIR_GATES = ["fold1"] + ["col", "vss", "vss", "col"] * 4 + ["fold1"]
 P2_TAIL = [
     ("t5", "ntap", "tail"),
-    ("XM1_2", "pmosHV", 2, 0.5, PAIR_NETS, PAIR_GATES),
+    ("XM1_2", "pmosHV", 2, 1, PAIR_NETS, PAIR_GATES),
+    ("t5b", "ntap", "tail"),   # a tie at each end, since the pair is longer than LU.a's 20 um
 ]
 P2_O1 = [
     ("t6", "ntap", "o1"),
@@ -263,12 +265,12 @@ P2_O1R = [
     ("XMr2", "pmos", 2, 1, ["o1r", "x2", "o1r"], ["x2"] * 2),
 ]
 
-# The folding sinks are ABBA ABBA ABBA in 0.5 um fingers, sources shared, a shorted dummy at each end.
-SINK_NETS = ["fold1"] + [["fold1", "vss", "fold2", "vss"][k % 4] for k in range(25)] + ["fold1"]
-SINK_GATES = ["fold1"] + ["nbias"] * 24 + ["fold1"]
+# The folding sinks are AABBBBAA twice, sources shared, and their diode's two fingers stand at the ends.
+SINK_NETS = ["nsink"] + ["vss", "fold1", "vss", "fold2", "vss", "fold2", "vss", "fold1"] * 2 + ["vss", "nsink"]
+SINK_GATES = ["nsink"] * 18
 N1 = [
     ("t8", "ptap", "vss"),
-    ("XM3_4", "nmos", 0.5, 1, SINK_NETS, SINK_GATES),
+    ("XM3_4", "nmos", 1.5, 2, SINK_NETS, SINK_GATES),
     ("XM5", "nmos", 2, 0.5, ["fold1", "o1"], ["ncas"]),
     ("XM6", "nmos", 2, 0.5, ["fold2", "mir"], ["ncas"]),
     ("t9", "ptap", "vss"),
@@ -397,8 +399,10 @@ def compensation(rs_x, y):
     stack(xs, ym, "m5")
     rect("m5", cc.active.right, ym - 0.3, xs + 0.3, ym + 0.3)
 
-    # n1: Cc's top plate
+    # n1: Cc's top plate, taken at the n1 riser where that crosses the plate, so their vias coincide
     xt = cc.active.left + 3.2
+    if cc.active.left + 1.0 < RISERS["n1"] < cc.active.right - 1.0:
+        xt = RISERS["n1"]
     yt = C0.reach("n1", "upper", xt)
     rect("tm1", xt - 0.9, yt - 0.9, xt + 0.9, cc.active.bottom + 1.0)
     square("tv1", xt, yt, 0.42)
@@ -498,7 +502,7 @@ cc, segments = compensation(RISERS["out"] + 0.3, 1.0)
 # far from the lines that switch at trim exit and during the search: 8.7 fF from preset to col had
 # put 2.5 mV on the column at trim exit.
 
-LANES = ["vdd", None, "col", None, "vss", "ds", "vb", None, "o1", None, "nbias", None, "ncas", "o1r", None, "fold1",
+LANES = ["vdd", None, "col", None, "vss", "ds", "nsink", "vb", None, "o1", None, "nbias", None, "ncas", "o1r", None, "fold1",
          "pcas", "fold2", None, "ndac", "run", "tail", None, "runb", "x2", None, "track", None, "tm", "preset", "presetb",
          "half", "hb", "code0", "code1", "code2", "code3", "code4", "c0b", "c1b", "c2b", "c3b", "c4b",
          "d0", "d1", "d2", "d3", "d4", "dh", "dhm", None, "aw"]

@@ -4,22 +4,28 @@
 * INPUT PAIR
 XMtail tail pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=8 as=0.68p ad=0.68p ps=8.5u pd=8.5u   ; 1.2 uA, fingers as wide as the bias diode
 * Thick oxide on the column input: a thin-oxide pair tunnels 2 to 11 pA onto the column.
-XM1 fold1 col tail tail sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u   ; weak inversion, gm1 near 13 uS
-XM2 fold2 vss tail tail sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XM1 fold1 col tail tail sg13_hv_pmos w=16u l=1u ng=8   ; 16 um2 a side for 1.8 mV of offset, gm1 near 12.5 uS
+XM2 fold2 vss tail tail sg13_hv_pmos w=16u l=1u ng=8
 
 * FOLDING SINKS
-XM3 fold1 nbias vss vss sg13_lv_nmos w=6u l=1u ng=12 as=1.14p ad=1.14p ps=11.4u pd=11.4u   ; 1.3 uA, 0.7 uA left in each cascode
-XM4 fold2 nbias vss vss sg13_lv_nmos w=6u l=1u ng=12 as=1.14p ad=1.14p ps=11.4u pd=11.4u
+* The sinks set most of the offset at 6 um2 a side (6.5 mV rms against 3.7 mV from the pair), so they
+* are four times larger at the same W/L and current, with a diode of their own length. Sinks 4 to 8 um
+* long cut the offset further but raise the first stage's output resistance, which cost 5 to 25 deg
+* of margin at 3 to 30 pA at ss_cold.
+XMsp nsink pbias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2   ; 0.3 uA
+XMsn nsink nsink vss vss sg13_lv_nmos w=3u l=2u ng=2     ; the array's end fingers
+XM3 fold1 nsink vss vss sg13_lv_nmos w=12u l=2u ng=8     ; 1.3 uA, 0.8 uA left in each cascode
+XM4 fold2 nsink vss vss sg13_lv_nmos w=12u l=2u ng=8
 
 * NMOS CASCODES
 XM5 o1 ncas fold1 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6 mir ncas fold2 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PMOS CASCODE MIRROR
-XM7 top1 mir vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM8 top2 mir vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM9 o1 pcas top1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM10 mir pcas top2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM7 top1 mir vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+XM8 top2 mir vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+XM9 o1 pcas top1 vdd sg13_lv_pmos w=4u l=0.5u ng=2
+XM10 mir pcas top2 vdd sg13_lv_pmos w=4u l=0.5u ng=2
 
 * SECOND STAGE
 * A PMOS driver puts o1 one Vsg below vdd (0.8 V at tt), level with the mirror node, so the NMOS
@@ -53,7 +59,7 @@ XMbl o1r nbias vss vss sg13_lv_nmos w=1u l=1u ng=2 as=0.19p ad=0.19p ps=2.9u pd=
 * Mrs opens the replica diode while run is low, so the copy path draws nothing in power-down.
 XMrs o1s runb o1r o1r sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMr track track o1s o1r sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMr2 x2 x2 o1r o1r sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMr2 x2 x2 o1r o1r sg13_lv_pmos w=4u l=1u ng=2
 XMf x2 nbias vss vss sg13_lv_nmos w=0.5u l=5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 65 nA through Mr2
 
 * While run is low (power-down, wake-up, trim) the tracking node is pulled low, which shorts Mz, so the open-loop
@@ -85,11 +91,11 @@ XMbi vb pbias vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XMvbr vb runb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clamp bias off in power-down
 XMb vb vb x2 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMaw aw vb o1 vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; small, o1's capacitance sets the second stage's reach
-XPaw aw aw vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPaw aw aw vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 XPaw2 ds aw vdd vdd sg13_lv_pmos w=6u l=1u ng=3 as=1.36p ad=1.02p ps=8.68u pd=6.68u   ; 1.5 times Paw, so Mdz's 3 nA is 2 nA of clamp current
 XMdz ds nbias vss vss sg13_lv_nmos w=0.15u l=100u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 3.0 to 3.2 nA over the corners
 XDs ds ds vss vss sg13_hv_nmos w=7.5u l=1u ng=5 as=1.53p ad=1.02p ps=10.6u pd=6.8u   ; Msk at 0.53 of Ds: the sink carries 0.8 of the clamp current, as before
-XMsk col ds vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsk col ds vss vss sg13_hv_nmos w=4u l=1u ng=2
 XMdsr ds runb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PRESET
@@ -107,7 +113,7 @@ XMpout out presetb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * Binary sinks of equal 1 um / 16 um fingers, steered between the folding nodes. The fingers are
 * large so the mid-scale step stays within a fifth of an LSB. A set bit pulls from fold1, which moves
 * the output down. The half cell pulls from fold2 while half is high, half an LSB the other way.
-XMd0 d0 ndac vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; LSB finger, 4.9 nA
+XMd0 d0 ndac vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; LSB finger, 7.9 nA
 XMd1 d1 ndac vss vss sg13_lv_nmos w=2u l=16u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMd2 d2 ndac vss vss sg13_lv_nmos w=4u l=16u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMd3 d3 ndac vss vss sg13_lv_nmos w=8u l=16u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u

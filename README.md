@@ -37,30 +37,30 @@ samples a corner where a row has samples. Corners: tt (1.2 V, 27 C), ss_cold (1.
 |---|---|---|---|---|---|
 | channel_tt: whole channel, charge error at 1 nA | 5 % | 1.06 | | | met |
 | channel_step: settling of a 1% step at 1 nA | 300 us | none | none | none | open |
-| vph_50p: worst \|Vph\| at 50 pA after trim, 10 samples | 1.5 mV | 3.40 | 7.78 | 0.75 | open |
-| vph_50n: worst \|Vph\| at 50 nA after trim, 10 samples | 1.5 mV | 2.64 | 7.17 | 1.81 | open |
-| ierr_50p: injected-current error at 50 pA | 5 % | 1.61 | 1.25 | 3.38 | met |
-| ierr_50n: injected-current error at 50 nA | 5 % | 1.14 | 1.20 | 1.13 | met |
-| ierr_1p: error at 1 pA (stretch) | 10 % | 40 | 13 | 209 | missed |
-| pm_1p: loop phase margin at 1 pA | 45 deg | 51.7 | 59.9 | none | open |
-| pm_100n: loop phase margin at 100 nA | 45 deg | 57.5 | 61.2 | 47.1 | met |
-| settle: 1% settling after 50 nA to 50 pA | 300 us | 211 | 209 | 219 | met |
-| settle_fast (stretch) | 100 us | 211 | 209 | 219 | missed |
-| wake: wake-up at 1 nA | 30 us | 25.1 | 24.9 | 28.7 | met |
-| idd_active: active supply, reference included | 8 uA | 5.74 | | | met |
-| idd_pd: power-down supply | 100 nA | | | 89.0 | met |
-| pm_sweep: least margin, 1 pA to 100 nA | 45 deg | 39.0 | 23.9 | 0 | open |
-| wake_col_peak: column peak at wake-up | 5 mV | 0.40 | 0.27 | 2.24 | met |
-| wake_samples: wake-up on every trimmed sample | 30 us | 38.9, one none | 30.02, one none | 33.2 | open |
-| trim_residual: residual in steps, 10 samples | +/- 0.55 | -0.53 to 2.88 | -0.56 to 7.48 | -0.49 to 0.43 | open |
-| pm_100n_drawn: margin at 100 nA, extracted amplifier alone | 45 deg | 57.5 | 61.2 | 47.1 | met |
+| vph_50p: worst \|Vph\| at 50 pA after trim, 10 samples | 1.5 mV | 0.73 | 0.44 | 0.79 | met |
+| vph_50n: worst \|Vph\| at 50 nA after trim, 10 samples | 1.5 mV | 1.41 | 1.43 | 1.73 | open |
+| ierr_50p: injected-current error at 50 pA | 5 % | 1.61 | 1.24 | 3.46 | met |
+| ierr_50n: injected-current error at 50 nA | 5 % | 1.14 | 1.20 | 1.14 | met |
+| ierr_1p: error at 1 pA (stretch) | 10 % | 40 | 12 | 211 | missed |
+| pm_1p: loop phase margin at 1 pA | 45 deg | 51.2 | 55.5 | none | open |
+| pm_100n: loop phase margin at 100 nA | 45 deg | 56.6 | 58.8 | 46.9 | met |
+| settle: 1% settling after 50 nA to 50 pA | 300 us | 227 | 222 | 232 | met |
+| settle_fast (stretch) | 100 us | 227 | 222 | 232 | missed |
+| wake: wake-up at 1 nA | 30 us | 22.8 | 25.0 | 29.2 | met |
+| idd_active: active supply, reference included | 8 uA | 6.19 | | | met |
+| idd_pd: power-down supply | 100 nA | | | 89.3 | met |
+| pm_sweep: least margin, 1 pA to 100 nA | 45 deg | 37.9 | 21.5 | 0 | open |
+| wake_col_peak: column peak at wake-up | 5 mV | 0.37 | 0.35 | 2.47 | met |
+| wake_samples: wake-up on every trimmed sample | 30 us | 36.5 | 30.3 | 31.4 | open |
+| trim_residual: residual in steps, 10 samples | +/- 0.55 | -0.39 to 0.61 | -0.39 to 0.35 | -0.45 to 0.43 | open |
+| pm_100n_drawn: margin at 100 nA, extracted amplifier alone | 45 deg | 56.6 | 58.8 | 46.9 | met |
 | model, logic bench, reset test, flow | | | | | not built |
 
 pm_100n_drawn is the loop bench under `signoff/error_amp.toml`, the same deck on the same extracted
-netlist. pm_sweep, wake_col_peak, wake_samples and trim_residual are the project's own rows. The
-samples that miss vph_50p, trim_residual and part of vph_50n and wake_samples are those whose
-untrimmed offset lies beyond the trim range (sample 8 at tt and ss_cold). The schematic was not rerun
-on this revision; Design failures keeps the schematic figures of earlier revisions.
+netlist. pm_sweep, wake_col_peak, wake_samples and trim_residual are the project's own rows.
+wake_samples misses on six of thirty samples (30.3 to 36.5 us) and trim_residual on one (tt sample
+3, a search decision not settled within its bit). The schematic was not rerun on this revision;
+Design failures keeps the schematic figures of earlier revisions.
 
 ## Use
 

@@ -47,7 +47,7 @@ A select line at vdd makes the selected switch tunnel about 20 pA into the colum
 - int_rst_n falls only while pd is high, and stays low through wake-up, so the wake-up current
   flows in the reset switch and not into Cint.
 - After pd falls the logic raises run two synchroniser clocks and four wake clocks later (5 to
-  6 us), and run releases clamp, hold and gate switch together. The loop has settled 25 to 29 us
+  6 us), and run releases clamp, hold and gate switch together. The loop has settled 23 to 29 us
   after pd falls at 1 nA.
 - int_rst_n rises to start integration, at least 30 us after pd falls. The column must not be
   disturbed by a reset while the loop runs.
@@ -58,9 +58,14 @@ A select line at vdd makes the selected switch tunnel about 20 pA into the colum
 With tm high the column is clamped, the gate switch is open and the comparator reads the open-loop
 output. The search takes 102 clocks a bit from the MSB, with the half-step cell on, and raises done
 after about 525 us at 1 MHz. The tester then copies the code onto the fuse pins. When tm falls the
-code returns to the fuse pins and run rises after the wake count. The search finds the same code at
-2 MHz on every sample and corner run. Before the first search the fuse pins read code 0, which puts
-the column about 25 mV high.
+code returns to the fuse pins and run rises after the wake count. The search at 1 MHz finds the same
+code as a search at 500 kHz on 29 of the 30 sample and corner runs (Known limits). Before the first
+search the fuse pins read code 0, which puts the column about 22 mV high.
+
+The step is 1.25 mV near 27 C and follows absolute temperature, as gm1 of the input pair does. On
+the thirty trimmed samples it is 0.94 to 1.23 mV at ss_cold, 1.08 to 1.38 mV at tt and 1.36 to
+1.64 mV at ff_hot, so 31 steps cover at least +/-14.6 mV. The untrimmed offset of those samples lies
+within -8.3 to +3.8 mV (3.6 mV rms).
 
 ## Design values
 
@@ -68,36 +73,39 @@ the column about 25 mV high.
 |---|---|
 | Cint | 1.00 pF cap_cmim (25.82 um square), reset to vdd by an sg13_hv_pmos |
 | buffer | sg13_lv_pmos 0.15 um / 6 um, n-well on vint, with a 0.15 um / 12 um replica carrying a third of the photocurrent back to the column |
-| amplifier | sg13_hv_pmos input pair at ground, folded cascode (1.2 uA tail), PMOS common-source stage at 1.8 uA |
+| amplifier | sg13_hv_pmos input pair at ground (16 um / 1 um a side), folded cascode (1.2 uA tail, sinks of 12 um / 2 um a side on their own diode), PMOS common-source stage at 1.8 uA |
 | compensation | Cc 120 fF in series with Rs, a 0.5 um / 561 um rhigh (1.8 MOhm at tt, 1.2 at ff_hot, 2.3 at ss_cold), and a tracking PMOS (1 um / 1 um) at Vds = 0, whose resistance falls as 1/Iph down to a floor near 150 MOhm; Cz 2 pF from the column to vss |
 | column sink | anti-windup clamp on o1, mirrored at 0.8 into an sg13_hv_nmos sink on the column, with a dead zone of 2 nA of clamp current (a 0.15 um / 100 um NMOS) |
 | bias decoupling | 1 pF cap_cmim from nbias and from ncas to vss inside the amplifier |
-| trim DAC | 5 bits of 1 um / 16 um fingers, 4.9 nA a unit, about 1.25 mV a step at tt, half-step cell in trim |
+| trim DAC | 5 bits of 1 um / 16 um fingers, 7.9 nA a unit at tt, half-step cell in trim |
 | column clamp | sg13_hv_nmos 1 um / 0.45 um, on while run is low |
 
 ## Known limits of this revision
 
 - Every channel figure comes from the drawn error amplifier's extracted netlist (capacitance only),
   with the other blocks as schematics.
-- The trim range is about +/-17 mV at ss_cold and the untrimmed offset spreads by about 8 mV (one
-  sigma over thirty samples), so one sample in ten at tt and ss_cold cannot be trimmed and keeps a
-  few mV on the column (vph_50p, vph_50n, trim_residual and wake_samples are open for it).
+- The trim range is +/-20 mV at tt only. Its step follows gm1, so at ss_cold the range is +/-14.6
+  to +/-19 mV on the samples, which still covers their offsets with a margin of 6 mV.
+- A search decision with less than about 0.15 mV of overdrive is not always settled within its
+  100 clocks at 1 MHz when the output starts from a rail. One tt sample was left +0.61 steps off
+  (trim_residual is open for it).
+- The wake-up row on the trimmed samples takes 30.3 to 36.5 us on six of thirty samples, mostly
+  those left half a step low by the search (wake_samples is open).
 - The second stage's own loop through Rs, Cc and the tracking PMOS has a resonance near 4 MHz that
   sits within 3 dB of 0 dB on mismatch samples at ss_cold, and above it on one seed of five. A 60 fF capacitor at m made it
-  oscillate on ss_cold samples (four of ten over the vph_50n limit) and was removed, which leaves 38 to 43 deg at 10 to 30 nA at
-  ff_hot. |Vph| at 50 nA reaches 1.55 to 1.81 mV on six samples that are in the trim range, and
-  wake-up takes up to 38.9 us on one tt sample.
+  oscillate on ss_cold samples (four of ten over the vph_50n limit) and was removed, which leaves 38.6 to 42.6 deg at 10 to 30 nA at
+  ff_hot. |Vph| at 50 nA reaches 1.59 and 1.73 mV on two ff_hot samples.
 - The whole channel's 1% step at 1 nA gives no settling figure: 300 us after the step the current
-  sits 1.0 to 1.2 pA away from the current before the step plus the step, against a band of 1 pA.
+  sits 1.1 to 1.3 pA away from the current before the step plus the step, against a band of 1 pA.
 - 1 pA cannot be held at ff_hot. The buffer at Vsg = 0 (8.5 pA at the top of the swing) and the drain
   junctions of the buffer and its replica inject more than the photocurrent, so the column sink holds
   the column instead of the loop. pm_1p has no figure there and the current error at 1 pA is large.
-- The least phase margin over the photocurrent sweep is 39.0 deg at tt and 23.9 at ss_cold (30 to
+- The least phase margin over the photocurrent sweep is 37.9 deg at tt and 21.5 at ss_cold (30 to
   100 pA, top of the swing), because the tracking resistance falls as 1/Iph where the margin asks for
   Iph^-1/2, and because the 60 um floor device Mz2 acts as a distributed RC line there.
 - The loop is sensitive to the series resistance Rs, a rhigh that spreads from 1.2 MOhm at ff_hot to
   2.3 MOhm at ss_cold.
-- Settling after a 50 nA to 50 pA step is 209 to 219 us, so the 100 us stretch goal is missed. The
+- Settling after a 50 nA to 50 pA step is 222 to 232 us, so the 100 us stretch goal is missed. The
   last part of the settling is the sink's slow removal of the charge left by the step and the
   integrator-like tail of the loop at 50 pA, whose crossover lies near 50 kHz.
 - The current error at 1 pA (a stretch goal) is set by leakage into and out of the column: gate

@@ -68,6 +68,14 @@ All runs are schematic runs at tt unless a corner is named.
 - Cause: the 1 MHz clock through two kit inverters and a bridge.
 - Fix: the clock reaches only the logic, so the testbench makes it in the digital domain (7 s per
   100 us). The tester stops it once run is up in the millisecond benches.
+- Seen again: the clean-clone CI runs took 35 to 38 minutes, most of it in the thirty trimmed runs.
+  A copy of one trimmed run took 260 s over its first 280 us, the search at 2 MHz, against 52 s over
+  the same stretch at 1 MHz and 41 s at 500 kHz. Most of the 2 MHz search's timepoints came in bursts
+  of tens to hundreds between two clock edges where no saved node moved, and a second run of the
+  same stretch saving every node had no burst at the largest one, so they belong to the step control
+  and not to the circuit.
+- Fix: trimmed checks the 1 MHz search against one at 500 kHz instead of 2 MHz, and wake searches at
+  1 MHz. The full run on this revision took 21 minutes on 8 cores (39 before).
 
 ## Timestep too small at trim exit
 - Seen: now and then one trimmed or inject run in thirty stopped at a clock edge, mostly the one
@@ -347,6 +355,9 @@ All runs are schematic runs at tt unless a corner is named.
   the samples beyond the trim range (next entry).
 - Not fixed. Still untried: a wider tail for a larger gm1 (about 2 uA left under idd_active, but the
   trim step scales as 1/gm1), and a finer trim step.
+- After the offset fix (Trim range short of the offset spread, below), the full run on this
+  revision has 2 of 30 samples over, both at ff_hot (1.73 mV on sample 8, 1.59 on sample 2), where
+  the margin at 10 to 30 nA is 38.6 to 42.6 deg. tt and ss_cold are within 1.41 and 1.43 mV.
 
 ## Trim range short of the offset spread
 - Seen: in the full run on this revision, sample 8 has an untrimmed offset of 21.0 mV at tt, 23.3 at
@@ -357,8 +368,50 @@ All runs are schematic runs at tt unless a corner is named.
   current, while gm1 of the weak-inversion input pair grows as 1/T, so a step is 0.87 to 1.31 mV at
   ss_cold and 1.29 to 1.74 mV at ff_hot on the samples, and 31 steps reach about +/-17 mV at
   ss_cold. The spread of the step across samples comes from the DAC fingers and the pair.
-- Not fixed in this revision. The next step is a DAC bias that follows gm1 over temperature, so the
-  range stays near +/-20 mV at every corner, and a larger input pair for a smaller offset spread.
+- Analysis: a DC deck of the amplifier in trim mode at tt (schematic, code 16), with the kit's
+  mismatch models on one group of devices at a time and the rest nominal, 40 seeds a group: the
+  folding sinks gave 6.5 mV rms, the input pair 3.7, the PMOS mirror 2.2, the cascodes 0.55 and the
+  DAC 0.2. The sinks were 6 um2 a side in weak inversion, where their gm (39 uS) is three times gm1.
+- Fix: the sinks are four times larger at the same W/L and current (12 um / 2 um in eight fingers
+  a side, AABBBBAA twice), mirrored from a diode of their own length whose two fingers stand at
+  the array's ends, and the input pair is 16 um / 1 um a side (ABBA four times). The same deck on
+  the extracted netlist gives 3.4 to 3.75 mV rms over 40 seeds at each corner. The full run on this
+  revision (`signoff sim signoff/binzero.toml trimmed inject loop settle wake supply channel -j 8`,
+  extracted) has untrimmed offsets from -8.3 to +3.8 mV (3.6 mV rms over the thirty samples), steps
+  of 0.94 to 1.23 mV at ss_cold, 1.08 to 1.38 at tt and 1.36 to 1.64 at ff_hot, so every sample is
+  inside the range. vph_50p is met (0.79 mV at worst), and trim_residual is within -0.45 to +0.43
+  steps on 29 samples (the thirtieth is the next entry but one).
+- Tried: sinks 8 um long cut the offset to 2.15 mV rms and 4 um to 2.8 mV, but the longer sinks
+  raise the first stage's output resistance, and the schematic loop deck at ss_cold lost 9 to 25 deg
+  (8 um) and 5 to 13 deg (4 um) at 3 to 30 pA; 2 um costs 2 to 4 deg there on the schematic and 2.3
+  to 5 deg on the extracted netlist. A 4 um / 2 um mirror would cut its part from 2.2 to 0.7 mV but
+  cost 1 deg at 100 nA at ff_hot, where pm_100n has 2 deg in hand, so the mirror is unchanged. A DAC
+  of 19 reference fingers (1.29 mV at ss_cold) gave +/-20 mV at ss_cold, but the larger step at tt
+  and ff_hot raised |Vph| at 50 nA on samples left half a step low, and with the smaller spread the
+  21 fingers (1.25 mV at tt) cover it.
+
+## Search decision near a step boundary
+- Seen: in the full run on this revision, tt sample 3 found code 9 at 1 MHz and code 10 at 500 kHz,
+  and code 9 leaves +0.61 steps (trim_residual). In a copy of the run with its waveforms written
+  out, the trial that both searches decide differently starts with the output at the top rail and
+  o1 at 0.30 V. The output falls slowly and crosses the comparator's trip 150 us into the bit at
+  500 kHz. At 1 MHz it is still at 0.85 V when the bit's 100 us end, so the bit is dropped.
+- Cause: that decision had about 0.11 step (0.14 mV) of overdrive. A deck of the amplifier and the
+  comparator alone at tt (schematic) takes 105 to 111 us to decide 0.05 mV and 55 us for 0.13 mV
+  from 3 mV on the other side, on this revision and on the previous one alike, so 100 clocks a bit
+  at 1 MHz cover about 0.05 mV only from a nearby start, and less from a rail.
+- Not fixed in this revision. 200 clocks a bit, or a search clock of 500 kHz, would double the
+  search and the trimmed runs' CPU time. Holding o1 near its working level between bits would
+  shorten every decision.
+
+## Wake-up on trimmed samples
+- Seen: in the full run on this revision, the wake-up row at the end of trimmed takes 30.3 to 36.5 us
+  on six samples (tt 1, 6 and 7, ss_cold 1, ff_hot 1 and 8) and 20.8 to 29.2 us on the others.
+  The wake bench, at the three corners without mismatch, gives 22.8 to 29.2 us.
+- Analysis: on this run and on the previous one, the slow samples are mostly those whose search
+  leaves a negative residual, so that the column settles below ground (five of the six here), and
+  the tt samples with a positive residual wake within 20.8 to 24.5 us. The cause is not isolated.
+- Not fixed.
 
 ## channel_step without a figure
 - Seen: in the full run on this revision the channel bench prints no step_settle at any corner. The
