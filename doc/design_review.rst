@@ -185,7 +185,9 @@ entered the channel benches, and on its extracted netlist where marked so.
      - medium
      - A timepoint at every rising clock edge, set by a flip-flop in the co-simulation wrapper.
      - No such message and no 'timestep too small' in the benches that search, at any corner or
-       sample.
+       sample, in the full run on this revision. A shorter Mdz (50 or 60 um) stopped one or two
+       trimmed runs with timestep too small 1 ns after a code change of the search, so it was not
+       kept (Design failures, under wake-up on trimmed samples).
    * - R3-1
      - The replica has little headroom at 1.08 V, slow and cold, at the bottom of the swing.
      - medium

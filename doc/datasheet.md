@@ -84,13 +84,14 @@ within -8.3 to +3.8 mV (3.6 mV rms).
 
 - Every channel figure comes from the drawn error amplifier's extracted netlist (capacitance only),
   with the other blocks as schematics.
-- The trim range is +/-20 mV at tt only. Its step follows gm1, so at ss_cold the range is +/-14.6
-  to +/-19 mV on the samples, which still covers their offsets with a margin of 6 mV.
+- The trim range is about +/-20 mV at tt. Its step follows gm1, so at ss_cold the range is +/-14.6
+  to +/-19 mV on the samples, which still covers their offsets with at least 6 mV to spare.
 - A search decision with less than about 0.15 mV of overdrive is not always settled within its
   100 clocks at 1 MHz when the output starts from a rail. One tt sample was left +0.61 steps off
   (trim_residual is open for it).
 - The wake-up row on the trimmed samples takes 30.3 to 36.5 us on six of thirty samples, mostly
-  those left half a step low by the search (wake_samples is open).
+  those left half a step low by the search. On them the clamp charges the column sink's gate at the
+  release, and Mdz's 3 nA discharges it slowly (wake_samples is open).
 - The second stage's own loop through Rs, Cc and the tracking PMOS has a resonance near 4 MHz that
   sits within 3 dB of 0 dB on mismatch samples at ss_cold, and above it on one seed of five. A 60 fF capacitor at m made it
   oscillate on ss_cold samples (four of ten over the vph_50n limit) and was removed, which leaves 38.6 to 42.6 deg at 10 to 30 nA at

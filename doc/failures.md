@@ -400,9 +400,13 @@ All runs are schematic runs at tt unless a corner is named.
   comparator alone at tt (schematic) takes 105 to 111 us to decide 0.05 mV and 55 us for 0.13 mV
   from 3 mV on the other side, on this revision and on the previous one alike, so 100 clocks a bit
   at 1 MHz cover about 0.05 mV only from a nearby start, and less from a rail.
+- Tried: the clamp bias left on in trim mode (Mvbr's gate on preset instead of runb), in a copy of
+  that run. The clamp held o1 at 0.52 V instead of 0.30 V between bits, and o1 reached the linear
+  region in 10 us instead of 20, but the output still crossed the trip 148 us into the bit at
+  500 kHz and missed the end of the 1 MHz bit by 0.8 us. The approach through the linear region,
+  where the Miller capacitance on o1 is about 8 pF, takes most of the decision. Not kept.
 - Not fixed in this revision. 200 clocks a bit, or a search clock of 500 kHz, would double the
-  search and the trimmed runs' CPU time. Holding o1 near its working level between bits would
-  shorten every decision.
+  search and the trimmed runs' CPU time.
 
 ## Wake-up on trimmed samples
 - Seen: in the full run on this revision, the wake-up row at the end of trimmed takes 30.3 to 36.5 us
@@ -410,8 +414,26 @@ All runs are schematic runs at tt unless a corner is named.
   The wake bench, at the three corners without mismatch, gives 22.8 to 29.2 us.
 - Analysis: on this run and on the previous one, the slow samples are mostly those whose search
   leaves a negative residual, so that the column settles below ground (five of the six here), and
-  the tt samples with a positive residual wake within 20.8 to 24.5 us. The cause is not isolated.
-- Not fixed.
+  the tt samples with a positive residual wake within 20.8 to 24.5 us. A copy of the wake bench with
+  the kit's mismatch models at tt, seed 7 (36.5 us, as trimmed's tt sample 7), with its waveforms
+  written out: at the release the column steps to +1.0 mV, about 1.5 mV above where that sample
+  settles, so the first stage pulls o1 down onto the clamp, and the clamp current charges the sink's
+  gate ds to 0.45 V. The sink pulls the column 2.4 mV low, and ds then falls at 17 mV/us, Mdz's 3 nA
+  into about 170 fF, so the sink still draws 0.1 nA 20 us after the release. Seed 9, which settles
+  above ground, sees no clamp current at the release and wakes in 22 us.
+- Tried: (1) Paw and Paw2 at 0.5 um instead of 1 um: 36.1 us on seed 7. (2) Mdz at 0.15 um / 50 um
+  (5.3 nA): 26.1 us on seed 7 and 27.3 on seed 1, and settle and wake unchanged, but trimmed's
+  ff_hot sample 8 stopped with timestep too small at 219.001 us, 1 ns after a clock edge where the
+  search changes the code (trouble node vreset#branch). (3) Mdz at 0.15 um / 60 um (4.6 nA, a dead
+  zone of 3 nA of clamp current): in the full run (`signoff sim signoff/binzero.toml trimmed inject
+  loop settle wake supply channel -j 8`, extracted) the 28 trimmed runs that finished woke within
+  20.8 to 30.2 us, but tt sample 6 and ff_hot sample 9 stopped in the same way at 423.001 us and
+  1269.5 us. With the 100 um Mdz no run stopped, and itl4=40 did not carry the stopped runs through.
+  The tt sample 6 run goes through with abstol at 1e-14 or with the reset switch's 0 V source, whose
+  branch current reads the wake-up current, replaced by a 1 mOhm resistor, so the stop is that
+  branch's convergence at abstol 1e-15 when the code lines switch.
+- Not fixed. Mdz stays at 100 um until the wake-up current is read in a way that converges at
+  abstol 1e-15.
 
 ## channel_step without a figure
 - Seen: in the full run on this revision the channel bench prints no step_settle at any corner. The
