@@ -156,8 +156,8 @@ entered the channel benches, and on its extracted netlist where marked so.
      - Anti-windup clamp on o1 mirrored into a thick-oxide column sink; row timing with pd between
        rows and the reset held through wake-up (datasheet).
      - Every channel bench prints the column's positive peak at each event. On the extracted
-       amplifier: wake_col_peak 0.35 to 2.47 mV, the step in ``settle`` 5.1 to 6.1 mV, and on the
-       thirty trimmed samples trim exit at most 3.4 mV and wake-up at most 2.7 mV. ``channel``'s first wake-up, before any search, reads code 0 on the fuse pins and
+       amplifier: wake_col_peak 0.35 to 2.48 mV, the step in ``settle`` 5.1 to 6.1 mV, and on the
+       thirty trimmed samples trim exit at most 3.3 mV and wake-up at most 2.7 mV. ``channel``'s first wake-up, before any search, reads code 0 on the fuse pins and
        peaks near 25 mV, which is that code's offset, not charge.
    * - FC-6
      - settle, channel_step and wake print figures that their windows do not support.
@@ -185,9 +185,10 @@ entered the channel benches, and on its extracted netlist where marked so.
      - medium
      - A timepoint at every rising clock edge, set by a flip-flop in the co-simulation wrapper.
      - No such message and no 'timestep too small' in the benches that search, at any corner or
-       sample, in the full run on this revision. A shorter Mdz (50 or 60 um) stopped one or two
-       trimmed runs with timestep too small 1 ns after a code change of the search, so it was not
-       kept (Design failures, under wake-up on trimmed samples).
+       sample, in the full run on this revision. A shorter Mdz stopped one or two trimmed runs with
+       timestep too small 1 ns after a code change of the search, in the branch of the 0 V source
+       that reads the wake-up current. That source now feeds the reset switch through 10 ohm
+       (Design failures, under wake-up on trimmed samples).
    * - R3-1
      - The replica has little headroom at 1.08 V, slow and cold, at the bottom of the swing.
      - medium
@@ -198,7 +199,7 @@ entered the channel benches, and on its extracted netlist where marked so.
      - The replica's drain node may add a slow tail after the step.
      - medium
      - None needed.
-     - ``settle``: the 50 nA to 50 pA step settles to 1% in 222 to 232 us on the extracted amplifier.
+     - ``settle``: the 50 nA to 50 pA step settles to 1% in 224 to 235 us on the extracted amplifier.
    * - R3-3
      - Rz at 1 pA sits below its window.
      - medium

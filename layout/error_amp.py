@@ -353,11 +353,11 @@ def dac(x, y):
     return fingers, band
 
 
-# Mdz: one 0.15 um / 100 um device, since a stack of pieces in series left nodes floating at the
+# Mdz: one 0.15 um / 60 um device, since a stack of pieces in series left nodes floating at the
 # pd edge that stalled ngspice (see Design failures).
 def mdz(x, y):
-    piece = Device("nmos", {"w": "0.15u", "l": "100u", "ng": "1"}, x, y)
-    xm = x + 50
+    piece = Device("nmos", {"w": "0.15u", "l": "60u", "ng": "1"}, x, y)
+    xm = x + 30
     yc = piece.active.top + 0.4
     rect("poly", xm - 0.15, piece.gates[0].top, xm + 0.15, yc)
     contact(xm, yc)

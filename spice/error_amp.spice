@@ -84,16 +84,18 @@ XCz col vss cap_cmim w=36.5u l=36.5u                  ; 2 pF
 * ANTI-WINDUP CLAMP AND COLUMN SINK
 * When o1 falls 0.25 V below its working level the buffer is off. Maw then holds o1 at the floor
 * node x2, and the current it supplies, which is the first stage's output current, reaches Ds through
-* Paw2 at 1.5 times and the thick-oxide sink on the column at 0.8 times. Mdz takes the first 3 nA at
-* Ds, which is 2 nA of clamp current, so in normal operation the sink's gate sits at 0 V and it leaks
-* like an off hv NMOS.
+* Paw2 at 1.5 times and the thick-oxide sink on the column at 0.8 times. Mdz takes the first 4.6 nA
+* at Ds, which is 3 nA of clamp current, so in normal operation the sink's gate sits at 0 V and it
+* leaks like an off hv NMOS. Mdz also discharges Ds's gate (about 170 fF) after a clamp event: with
+* 3 nA the sink kept drawing 0.1 nA from the column for 20 us after a wake-up on samples that settle
+* below ground.
 XMbi vb pbias vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMvbr vb runb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clamp bias off in power-down
 XMb vb vb x2 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMaw aw vb o1 vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; small, o1's capacitance sets the second stage's reach
 XPaw aw aw vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-XPaw2 ds aw vdd vdd sg13_lv_pmos w=6u l=1u ng=3 as=1.36p ad=1.02p ps=8.68u pd=6.68u   ; 1.5 times Paw, so Mdz's 3 nA is 2 nA of clamp current
-XMdz ds nbias vss vss sg13_lv_nmos w=0.15u l=100u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 3.0 to 3.2 nA over the corners
+XPaw2 ds aw vdd vdd sg13_lv_pmos w=6u l=1u ng=3 as=1.36p ad=1.02p ps=8.68u pd=6.68u   ; 1.5 times Paw
+XMdz ds nbias vss vss sg13_lv_nmos w=0.15u l=60u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 4.6 to 4.7 nA over the corners
 XDs ds ds vss vss sg13_hv_nmos w=7.5u l=1u ng=5 as=1.53p ad=1.02p ps=10.6u pd=6.8u   ; Msk at 0.53 of Ds: the sink carries 0.8 of the clamp current, as before
 XMsk col ds vss vss sg13_hv_nmos w=4u l=1u ng=2
 XMdsr ds runb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u

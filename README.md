@@ -39,27 +39,27 @@ samples a corner where a row has samples. Corners: tt (1.2 V, 27 C), ss_cold (1.
 | channel_step: settling of a 1% step at 1 nA | 300 us | none | none | none | open |
 | vph_50p: worst \|Vph\| at 50 pA after trim, 10 samples | 1.5 mV | 0.73 | 0.44 | 0.79 | met |
 | vph_50n: worst \|Vph\| at 50 nA after trim, 10 samples | 1.5 mV | 1.41 | 1.43 | 1.73 | open |
-| ierr_50p: injected-current error at 50 pA | 5 % | 1.61 | 1.24 | 3.46 | met |
+| ierr_50p: injected-current error at 50 pA | 5 % | 1.62 | 1.24 | 3.47 | met |
 | ierr_50n: injected-current error at 50 nA | 5 % | 1.14 | 1.20 | 1.14 | met |
-| ierr_1p: error at 1 pA (stretch) | 10 % | 40 | 12 | 211 | missed |
-| pm_1p: loop phase margin at 1 pA | 45 deg | 51.2 | 55.5 | none | open |
+| ierr_1p: error at 1 pA (stretch) | 10 % | 40 | 12 | 200 | missed |
+| pm_1p: loop phase margin at 1 pA | 45 deg | 51.2 | 55.4 | none | open |
 | pm_100n: loop phase margin at 100 nA | 45 deg | 56.6 | 58.8 | 46.9 | met |
-| settle: 1% settling after 50 nA to 50 pA | 300 us | 227 | 222 | 232 | met |
-| settle_fast (stretch) | 100 us | 227 | 222 | 232 | missed |
-| wake: wake-up at 1 nA | 30 us | 22.8 | 25.0 | 29.2 | met |
-| idd_active: active supply, reference included | 8 uA | 6.19 | | | met |
+| settle: 1% settling after 50 nA to 50 pA | 300 us | 228 | 224 | 235 | met |
+| settle_fast (stretch) | 100 us | 228 | 224 | 235 | missed |
+| wake: wake-up at 1 nA | 30 us | 23.0 | 24.9 | 22.9 | met |
+| idd_active: active supply, reference included | 8 uA | 6.20 | | | met |
 | idd_pd: power-down supply | 100 nA | | | 89.3 | met |
-| pm_sweep: least margin, 1 pA to 100 nA | 45 deg | 37.9 | 21.5 | 0 | open |
-| wake_col_peak: column peak at wake-up | 5 mV | 0.37 | 0.35 | 2.47 | met |
-| wake_samples: wake-up on every trimmed sample | 30 us | 36.5 | 30.3 | 31.4 | open |
+| pm_sweep: least margin, 1 pA to 100 nA | 45 deg | 37.9 | 21.6 | 0 | open |
+| wake_col_peak: column peak at wake-up | 5 mV | 0.37 | 0.35 | 2.48 | met |
+| wake_samples: wake-up on every trimmed sample | 30 us | 28.4 | 30.2 | 25.3 | open |
 | trim_residual: residual in steps, 10 samples | +/- 0.55 | -0.39 to 0.61 | -0.39 to 0.35 | -0.45 to 0.43 | open |
 | pm_100n_drawn: margin at 100 nA, extracted amplifier alone | 45 deg | 56.6 | 58.8 | 46.9 | met |
 | model, logic bench, reset test, flow | | | | | not built |
 
 pm_100n_drawn is the loop bench under `signoff/error_amp.toml`, the same deck on the same extracted
 netlist. pm_sweep, wake_col_peak, wake_samples and trim_residual are the project's own rows.
-wake_samples misses on six of thirty samples (30.3 to 36.5 us) and trim_residual on one (tt sample
-3, a search decision not settled within its bit). The schematic was not rerun on this revision;
+wake_samples misses on one of thirty samples (ss_cold sample 1, 30.2 us) and trim_residual on one
+(tt sample 3, a search decision not settled within its bit). The schematic was not rerun on this revision;
 Design failures keeps the schematic figures of earlier revisions.
 
 ## Use
@@ -81,7 +81,7 @@ pending list, which `make test` prints at its end.
 `make test` is what CI runs through `.ci/run`, which installs what the build needs, builds the
 logic's co-simulation library and the layout from source and then calls `make test`.
 Its time on 8 cores is printed at its end. The two sign-off runs go side by side. The channel's
-benches alone (the run that the results above come from) took 21 minutes on 8 cores, most of it in
+benches alone (the run that the results above come from) took 24 minutes on 8 cores, most of it in
 the thirty runs of trimmed, each with two searches of about 520 clocks.
 
 ## Layout of the repository

@@ -75,7 +75,8 @@ All runs are schematic runs at tt unless a corner is named.
   same stretch saving every node had no burst at the largest one, so they belong to the step control
   and not to the circuit.
 - Fix: trimmed checks the 1 MHz search against one at 500 kHz instead of 2 MHz, and wake searches at
-  1 MHz. The full run on this revision took 21 minutes on 8 cores (39 before).
+  1 MHz. The full runs on this revision took 21 to 24 minutes on 8 cores (39 before), and a clean-clone CI
+  run of the revision before the Mdz change (next entries) took 24 minutes.
 
 ## Timestep too small at trim exit
 - Seen: now and then one trimmed or inject run in thirty stopped at a clock edge, mostly the one
@@ -409,7 +410,7 @@ All runs are schematic runs at tt unless a corner is named.
   search and the trimmed runs' CPU time.
 
 ## Wake-up on trimmed samples
-- Seen: in the full run on this revision, the wake-up row at the end of trimmed takes 30.3 to 36.5 us
+- Seen: in the full run after the offset fix, with a 3 nA Mdz, the wake-up row at the end of trimmed takes 30.3 to 36.5 us
   on six samples (tt 1, 6 and 7, ss_cold 1, ff_hot 1 and 8) and 20.8 to 29.2 us on the others.
   The wake bench, at the three corners without mismatch, gives 22.8 to 29.2 us.
 - Analysis: on this run and on the previous one, the slow samples are mostly those whose search
@@ -424,21 +425,23 @@ All runs are schematic runs at tt unless a corner is named.
 - Tried: (1) Paw and Paw2 at 0.5 um instead of 1 um: 36.1 us on seed 7. (2) Mdz at 0.15 um / 50 um
   (5.3 nA): 26.1 us on seed 7 and 27.3 on seed 1, and settle and wake unchanged, but trimmed's
   ff_hot sample 8 stopped with timestep too small at 219.001 us, 1 ns after a clock edge where the
-  search changes the code (trouble node vreset#branch). (3) Mdz at 0.15 um / 60 um (4.6 nA, a dead
-  zone of 3 nA of clamp current): in the full run (`signoff sim signoff/binzero.toml trimmed inject
-  loop settle wake supply channel -j 8`, extracted) the 28 trimmed runs that finished woke within
-  20.8 to 30.2 us, but tt sample 6 and ff_hot sample 9 stopped in the same way at 423.001 us and
-  1269.5 us. With the 100 um Mdz no run stopped, and itl4=40 did not carry the stopped runs through.
-  The tt sample 6 run goes through with abstol at 1e-14 or with the reset switch's 0 V source, whose
-  branch current reads the wake-up current, replaced by a 1 mOhm resistor, so the stop is that
-  branch's convergence at abstol 1e-15 when the code lines switch.
-- Not fixed. Mdz stays at 100 um until the wake-up current is read in a way that converges at
-  abstol 1e-15.
+  search changes the code (trouble node vreset#branch). (3) Mdz at 0.15 um / 60 um: tt sample 6 and
+  ff_hot sample 9 stopped in the same way at 423.001 us and 1269.5 us. itl4=40 did not carry them
+  through. They go through with abstol at 1e-14, or with the reset switch's 0 V source, whose branch
+  current reads the wake-up current, replaced by a 1 mOhm resistor, so the stop is that branch's
+  convergence at abstol 1e-15 when the code lines switch.
+- Fix: Mdz is 0.15 um / 60 um (4.6 nA, a dead zone of 3 nA of clamp current), and in trimmed and
+  wake the 0 V source feeds the reset switch through 10 ohm, so its branch current is no longer
+  pinned between two fixed voltages. The full run on this revision (`signoff sim
+  signoff/binzero.toml trimmed inject loop settle wake supply channel -j 8`, extracted) stopped no
+  run. The thirty trimmed samples wake within 20.8 to 28.9 us except ss_cold sample 1 at 30.18 us,
+  wake is 22.9 to 24.9 us and settle 224 to 235 us.
 
 ## channel_step without a figure
-- Seen: in the full run on this revision the channel bench prints no step_settle at any corner. The
-  current in the last 50 us lies 1.0 to 1.2 pA above the current before the step plus the 10 pA
-  stepped, against a band of 1 pA (step_pa 11.01 at tt, 11.19 at ss_cold, 11.09 at ff_hot).
+- Seen: in the full run of the revision before the offset fix the channel bench prints no
+  step_settle at any corner. The current in the last 50 us lies 1.0 to 1.2 pA above the current
+  before the step plus the 10 pA stepped, against a band of 1 pA (step_pa 11.01 at tt, 11.19 at
+  ss_cold, 11.09 at ff_hot). On this revision it lies 1.3 to 1.8 pA above (11.25, 11.29, 11.78).
 - Analysis (ff_hot, the revision with 60 fF at m, a copy of the channel deck with its waveforms
   written out): before the step the current is still falling from 997 pA to 987 pA in the 30 us
   after the integrator reset is released, and after the step it rises slowly by 1.2 pA while vint

@@ -43,7 +43,7 @@ Exploratory, every half decade at top, middle and bottom of the swing, as built:
 
 - **Sink:** when o1 falls 0.3 V below its working level, a thick-oxide NMOS clamps it (anti-windup), and
   the clamp's current, which is the first stage's output current, is mirrored at 1/5 with a 0.45 nA dead
-  zone (as built: at 0.8, with a dead zone of 2 nA of clamp current; see Design failures) into a thick-oxide NMOS sink on the column. The sink is proportional to the column error, so
+  zone (as built: at 0.8, with a dead zone of 3 nA of clamp current; see Design failures) into a thick-oxide NMOS sink on the column. The sink is proportional to the column error, so
   its own loop has one integrator. In normal operation the dead zone holds the sink's gate at 0 V.
   Exploratory: a 50 nA to 50 pA step leaves +2.2 to +2.7 mV, which the sink removes in 20 to 30 us.
 - **Row timing:** pd between rows; the integrator reset is held low from pd's fall through wake-up and
