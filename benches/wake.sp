@@ -18,8 +18,8 @@ Xbias iref pd nbias pbias ncas pcas ndac vdd 0 bias
 Xamp col out track code0 code1 code2 code3 code4 half run tm nbias pbias ncas pcas ndac vdd 0 error_amp
 Xinj vint out col track ncas run vdd 0 injector
 Xint vint cbot int_rst_n vreset 0 integrator
-* 10 ohm of supply wiring. With the 0 V source straight on the reset switch, its branch current did
-* not converge at abstol 1e-15 in some runs when the code lines switched (timestep too small).
+* 10 ohm of supply wiring, as in trimmed, where the 0 V source straight on the reset switch left its
+* branch current unconverged at abstol 1e-15 in some runs when the code lines switched.
 Vreset vdd vreset_w 0
 Rreset vreset_w vreset 10
 Xcmp out cmp tm vdd 0 trim_cmp

@@ -80,7 +80,8 @@ pending list, which `make test` prints at its end.
 
 `make test` is what CI runs through `.ci/run`, which installs what the build needs, builds the
 logic's co-simulation library and the layout from source and then calls `make test`.
-Its time on 8 cores is printed at its end. The two sign-off runs go side by side. The channel's
+Its time on 8 cores is printed at its end (26 minutes for the clean-clone run of this revision).
+The two sign-off runs go side by side. The channel's
 benches alone (the run that the results above come from) took 24 minutes on 8 cores, most of it in
 the thirty runs of trimmed, each with two searches of about 520 clocks.
 

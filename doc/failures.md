@@ -75,8 +75,8 @@ All runs are schematic runs at tt unless a corner is named.
   same stretch saving every node had no burst at the largest one, so they belong to the step control
   and not to the circuit.
 - Fix: trimmed checks the 1 MHz search against one at 500 kHz instead of 2 MHz, and wake searches at
-  1 MHz. The full runs on this revision took 21 to 24 minutes on 8 cores (39 before), and a clean-clone CI
-  run of the revision before the Mdz change (next entries) took 24 minutes.
+  1 MHz. The full runs on this revision took 21 to 24 minutes on 8 cores (39 before), and the clean-clone CI
+  runs took 24 minutes before the Mdz change (next entries) and 26 after it.
 
 ## Timestep too small at trim exit
 - Seen: now and then one trimmed or inject run in thirty stopped at a clock edge, mostly the one
