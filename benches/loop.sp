@@ -7,7 +7,8 @@
 .include $ROOT/spice/injector.spice
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/trim_cmp.spice
-.param iph=1n drop=0 vac=1 iac=0 b0=0 b1=0 b2=0 b3=0 b4=1 rhold=1e15 istep=0 tstep=1
+.param iph=1n drop=0 vac=1 iac=0 b0=0 b1=0 b2=0 b3=0 b4=1 rhold=1e15 istep=0 tstep=1 sweep=1
+.csparam sweep={sweep}
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -59,13 +60,15 @@ Xdc4 c4in code4 vddd 0 driver
 set num_threads=1
 * Only the amplifier's ports are read, since its internal nets are unnamed in the extracted layout.
 set iplist = ( 1p 3p 10p 30p 100p 300p 1n 3n 10n 30n 100n )
+* With sweep=0 (the supply and temperature row) only the two ends are read, and the step is skipped.
+if sweep < 1
+  set iplist = ( 1p 100n )
+end
 set poslist = ( 0 0.2 0.4 )
 let pm_1p = 180
 let pm_100n = 180
 let pm_sweep = 180
 let ipv = 0
-let posv = 0
-let wanted = 0
 let vph = 0
 let gate = 0
 let supply = 0
@@ -92,88 +95,79 @@ end
 foreach ip $iplist
   foreach pos $poslist
     let ipv = $ip
-    let posv = $pos
-    let wanted = 1
-    if ipv > 50e-9
-      if posv > 0.3
-        let wanted = 0
+    alterparam iph = $ip
+    alterparam drop = $pos
+    alterparam vac = 1
+    alterparam iac = 0
+    reset
+    op
+    set vphop = "$&v(col)"
+    set gateop = "$&v(xinj.gate)"
+    set xop = "$&v(track)"
+    set supplyop = "$&v(vdd)"
+    ac dec 20 1 1e10
+    set voltplot = $curplot
+    alterparam vac = 0
+    alterparam iac = 1
+    reset
+    ac dec 20 1 1e10
+    let b = {$voltplot}.v(cola)
+    let c = i(vprobe)
+    let tv = -(b+1)/b
+    let ti = -c/(c+1)
+    let loopgain = (tv*ti-1)/(tv+ti+2)
+    let mag = db(loopgain)
+    let phase = 180/pi*cph(loopgain)
+    let vph = $vphop
+    let gate = $gateop
+    let supply = $supplyop
+    let fc = -1
+    meas ac fc when mag=0 fall=1 from=100
+    let pm = 0
+    let nfc = 0
+    if fc > 0
+      let pm = 360
+      let k = 1
+      while k < 9
+        let fk = -1
+        meas ac fk when mag=0 cross=$&k from=100
+        if fk > 0
+          let nfc = nfc + 1
+          meas ac phk find phase at=fk
+          let margin = 180 + phk
+          let margin = margin - 360*floor((margin+180)/360)
+          echo "  crossing $&fk Hz margin $&margin"
+          if margin < pm
+            let pm = margin
+          end
+        end
+        let k = k + 1
       end
     end
-    if wanted > 0
-      alterparam iph = $ip
-      alterparam drop = $pos
-      alterparam vac = 1
-      alterparam iac = 0
-      reset
-      op
-      set vphop = "$&v(col)"
-      set gateop = "$&v(xinj.gate)"
-      set xop = "$&v(track)"
-      set supplyop = "$&v(vdd)"
-      ac dec 20 1 1e10
-      set voltplot = $curplot
-      alterparam vac = 0
-      alterparam iac = 1
-      reset
-      ac dec 20 1 1e10
-      let b = {$voltplot}.v(cola)
-      let c = i(vprobe)
-      let tv = -(b+1)/b
-      let ti = -c/(c+1)
-      let loopgain = (tv*ti-1)/(tv+ti+2)
-      let mag = db(loopgain)
-      let phase = 180/pi*cph(loopgain)
-      let vph = $vphop
-      let gate = $gateop
-      let supply = $supplyop
-      let fc = -1
-      meas ac fc when mag=0 fall=1 from=100
+    if abs(vph) > 5e-3
       let pm = 0
-      let nfc = 0
-      if fc > 0
-        let pm = 360
-        let k = 1
-        while k < 9
-          let fk = -1
-          meas ac fk when mag=0 cross=$&k from=100
-          if fk > 0
-            let nfc = nfc + 1
-            meas ac phk find phase at=fk
-            let margin = 180 + phk
-            let margin = margin - 360*floor((margin+180)/360)
-            echo "  crossing $&fk Hz margin $&margin"
-            if margin < pm
-              let pm = margin
-            end
-          end
-          let k = k + 1
-        end
+    end
+    echo "point $ip at vdd-$pos: vph $&vph gate $&gate x $xop fc $&fc n $&nfc pm $&pm"
+    if ipv < 2e-12
+      if pm < pm_1p
+        let pm_1p = pm
       end
-      if abs(vph) > 5e-3
-        let pm = 0
+    end
+    if ipv > 50e-9
+      if pm < pm_100n
+        let pm_100n = pm
       end
-      echo "point $ip at vdd-$pos: vph $&vph gate $&gate x $xop fc $&fc n $&nfc pm $&pm"
-      if ipv < 2e-12
-        if pm < pm_1p
-          let pm_1p = pm
-        end
-      end
-      if ipv > 50e-9
-        if pm < pm_100n
-          let pm_100n = pm
-        end
-      end
-      if pm < pm_sweep
-        let pm_sweep = pm
-      end
-      if pm > 0
-        if pm < worst_pm
-          let worst_pm = pm
-          let worst_fc = fc
-          let worst_ipv = ipv
-          set worst_ip = $ip
-          set worst_pos = $pos
-        end
+    end
+    if pm < pm_sweep
+      let pm_sweep = pm
+    end
+    if pm > 0
+      if pm < worst_pm
+        let worst_pm = pm
+        let worst_fc = fc
+        let worst_ipv = ipv
+        set worst_ip = $ip
+        set worst_pos = $pos
       end
     end
   end
@@ -181,77 +175,81 @@ end
 
 * STEP AT THE LEAST MARGIN
 * A 10 % photocurrent step at the point with the least margin that has a crossing.
-let tstepv = 2/worst_fc
-let tstopv = 40/worst_fc
-let dtv = 0.02/worst_fc
-let istepv = 0.1*worst_ipv
-let tbasev = 0.9*tstepv
-let ttailv = 0.75*tstopv
-set tstep_s = "$&tstepv"
-set tstop_s = "$&tstopv"
-set tbase_s = "$&tbasev"
-set ttail_s = "$&ttailv"
-alterparam iph = $worst_ip
-alterparam drop = $worst_pos
-alterparam rhold = 1
-alterparam istep = $&istepv
-alterparam tstep = $&tstepv
-reset
-tran $&dtv $&tstopv
-meas tran colbase find v(col) at=$tbase_s
-meas tran colhigh max v(col) from=$tstep_s to=$tstop_s
-meas tran collow min v(col) from=$tstep_s to=$tstop_s
-meas tran tailhigh max v(col) from=$ttail_s to=$tstop_s
-meas tran taillow min v(col) from=$ttail_s to=$tstop_s
-let up = colhigh - colbase
-let down = colbase - collow
-let first = max(up, down)
-let tail = 100*(tailhigh - taillow)/first
+if sweep > 0
+  let tstepv = 2/worst_fc
+  let tstopv = 40/worst_fc
+  let dtv = 0.02/worst_fc
+  let istepv = 0.1*worst_ipv
+  let tbasev = 0.9*tstepv
+  let ttailv = 0.75*tstopv
+  set tstep_s = "$&tstepv"
+  set tstop_s = "$&tstopv"
+  set tbase_s = "$&tbasev"
+  set ttail_s = "$&ttailv"
+  alterparam iph = $worst_ip
+  alterparam drop = $worst_pos
+  alterparam rhold = 1
+  alterparam istep = $&istepv
+  alterparam tstep = $&tstepv
+  reset
+  tran $&dtv $&tstopv
+  meas tran colbase find v(col) at=$tbase_s
+  meas tran colhigh max v(col) from=$tstep_s to=$tstop_s
+  meas tran collow min v(col) from=$tstep_s to=$tstop_s
+  meas tran tailhigh max v(col) from=$ttail_s to=$tstop_s
+  meas tran taillow min v(col) from=$ttail_s to=$tstop_s
+  let up = colhigh - colbase
+  let down = colbase - collow
+  let first = max(up, down)
+  let tail = 100*(tailhigh - taillow)/first
 
 * RINGING
 * The first three turning points of the column after the step, ignoring wiggles under 2 % of the
 * first excursion. The second swing over the first is the decay of one half cycle.
-let col = v(col)
-let last = length(col) - 2
-let k = 1
-let found = 0
-let previous = colbase
-let e1 = 0
-let e2 = 0
-let e3 = 0
-while k < last
-  let rising = col[k] - col[k-1]
-  let next = col[k+1] - col[k]
-  if time[k] > $tstep_s
-    if rising*next < 0
-      if abs(col[k] - previous) > 0.02*first
-        let found = found + 1
-        let previous = col[k]
-        if found = 1
-          let e1 = col[k]
-        end
-        if found = 2
-          let e2 = col[k]
-        end
-        if found = 3
-          let e3 = col[k]
-          let k = last
+  let col = v(col)
+  let last = length(col) - 2
+  let k = 1
+  let found = 0
+  let previous = colbase
+  let e1 = 0
+  let e2 = 0
+  let e3 = 0
+  while k < last
+    let rising = col[k] - col[k-1]
+    let next = col[k+1] - col[k]
+    if time[k] > $tstep_s
+      if rising*next < 0
+        if abs(col[k] - previous) > 0.02*first
+          let found = found + 1
+          let previous = col[k]
+          if found = 1
+            let e1 = col[k]
+          end
+          if found = 2
+            let e2 = col[k]
+          end
+          if found = 3
+            let e3 = col[k]
+            let k = last
+          end
         end
       end
     end
+    let k = k + 1
   end
-  let k = k + 1
+  let ring = 0
+  if found > 2
+    let ring = 100*abs(e3 - e2)/abs(e2 - e1)
+  end
+  echo "step point $worst_ip at vdd-$worst_pos: margin $&worst_pm deg, crossing $&worst_fc Hz"
+  echo "step_ring_pct = $&ring"
+  echo "step_tail_pct = $&tail"
 end
-let ring = 0
-if found > 2
-  let ring = 100*abs(e3 - e2)/abs(e2 - e1)
-end
-echo "step point $worst_ip at vdd-$worst_pos: margin $&worst_pm deg, crossing $&worst_fc Hz"
-echo "step_ring_pct = $&ring"
-echo "step_tail_pct = $&tail"
 
 echo "pm_1p = $&pm_1p"
 echo "pm_100n = $&pm_100n"
-echo "pm_sweep_min = $&pm_sweep"
+if sweep > 0
+  echo "pm_sweep_min = $&pm_sweep"
+end
 .endc
 .end

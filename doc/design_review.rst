@@ -22,7 +22,7 @@ entered the channel benches, and on its extracted netlist where marked so.
        the balance point and leaves up to a whole step.
      - high
      - Half-step cell on the mirror-side folding node, on only while tm is high.
-     - Row trim_residual on ``trimmed``, ten samples at each corner: -0.45 to +0.43 steps on 29 of
+     - Row trim_residual on ``trimmed``, ten samples at each corner: -0.45 to +0.44 steps on 29 of
        30 samples on the extracted amplifier, and +0.61 on tt sample 3, where one decision was not
        settled within its bit (DR-2). It was -0.71 to +0.46 before the DAC was rebuilt of
        1 um / 16 um fingers. The logic smoke
@@ -66,7 +66,7 @@ entered the channel benches, and on its extracted netlist where marked so.
    * - DR-6
      - The buffer's gate window cannot hold 1 pA at the top of the swing and 50 nA at the bottom.
      - high
-     - Buffer 0.15 um / 6 um and its replica 0.15 um / 12 um with their n-wells on vint. 1 pA at
+     - Buffer 0.15 um / 4 um and its replica 0.15 um / 8 um with their n-wells on vint. 1 pA at
        ff_hot stays out of reach (see FC-1 and pm_1p), as the device notes predicted.
      - ``dev_buffer`` at tt, ss_cold and ff_hot; ``loop`` voids a point whose column is more than
        5 mV off, and starts every operating point from the column at ground.
@@ -82,11 +82,11 @@ entered the channel benches, and on its extracted netlist where marked so.
      - 1 uA in each folded branch, 2 uA in the second stage, tracking nulling device.
      - ``loop`` at every corner. The run with Rs and the tracking PMOS at +/- 20% (schematic copies
        of the loop deck, rppd Rs) found the loop gain back above 0 dB at 10 nA with Rs 20% high
-       (0.7 deg at tt, -4.0 at ss_cold). Rs is now a rhigh, whose corners alone span 1.2 to
-       2.3 MOhm in its present length, so the corners are the spread. On the extracted amplifier the
-       10 to 30 nA points hold 50 to 63 deg at tt and ss_cold and 38 to 43 at ff_hot, and copies of
-       the loop deck with the kit's mismatch models show a resonance near 4 MHz within 3 dB of
-       0 dB at ss_cold, and above it on one seed of five (rz_spread, pm_sweep).
+       (0.7 deg at tt, -4.0 at ss_cold). Rs is now a rhigh, whose corners alone span 1.12 to
+       2.2 MOhm in its present length, so the corners are the spread. On the extracted amplifier the
+       10 to 30 nA points hold 51 to 62 deg at tt and ss_cold and 40 to 44 at ff_hot, and the loop
+       deck with the kit's mismatch models shows no second unity crossing on five ss_cold samples
+       (rz_spread, pm_sweep).
    * - DR-9
      - Reference current and logic leakage in power-down.
      - medium
@@ -96,7 +96,7 @@ entered the channel benches, and on its extracted netlist where marked so.
      - Phase margin is near zero at mid-range photocurrents, and the rows read only 1 pA and
        100 nA.
      - high
-     - The nulling resistance is a 1.8 MOhm rhigh in series with a PMOS at Vds = 0 whose gate sits a
+     - The nulling resistance is a 1.65 MOhm rhigh in series with a PMOS at Vds = 0 whose gate sits a
        diode drop below a replica of o1, the diode carrying a copy of the photocurrent (see FC-4).
      - Row pm_sweep on ``loop``, every half decade from 1 pA to 100 nA at the top, middle and
        bottom of the swing (open, figures in ``signoff/pending``). It was 1 to 4 deg with a fixed
@@ -127,8 +127,8 @@ entered the channel benches, and on its extracted netlist where marked so.
      - The hold ties the gate to vdd. Nothing but the buffer, its replica and the reset touches
        vint.
      - ``dev_vint`` (injector, integrator and bias with the buffer off) prints the current leaving
-       vint: at ff_hot 8.5 pA at the top, which is the buffer's own channel and reaches the
-       column, and 0.14 pA at the bottom; 0.1 pA at tt. ``inject`` at 50 pA, every corner.
+       vint: at ff_hot 12.2 pA at the top, which is the buffer's own channel and reaches the
+       column, and 0.14 pA at the bottom; 0.14 pA at tt. ``inject`` at 50 pA, every corner.
    * - FC-2
      - Off select and bypass switches and the lv clamp leak tens of pA from the column at ff_hot.
      - high
@@ -147,7 +147,7 @@ entered the channel benches, and on its extracted netlist where marked so.
      - No fixed Rz, Cz or Cc holds 45 deg over five decades.
      - high
      - The loop's equations (beside the loop bench) give the window for Rz at each current; the
-       tracking PMOS and the fixed Rs (a 1.8 MOhm rhigh) follow it from 1 pA to 100 nA.
+       tracking PMOS and the fixed Rs (a 1.65 MOhm rhigh) follow it from 1 pA to 100 nA.
      - Row pm_sweep (open after seven recorded attempts; figures in ``signoff/pending``).
    * - FC-5
      - Wake-up, trim exit, reset and a 50 nA to 50 pA step leave tens of mV of positive charge on
@@ -156,7 +156,7 @@ entered the channel benches, and on its extracted netlist where marked so.
      - Anti-windup clamp on o1 mirrored into a thick-oxide column sink; row timing with pd between
        rows and the reset held through wake-up (datasheet).
      - Every channel bench prints the column's positive peak at each event. On the extracted
-       amplifier: wake_col_peak 0.35 to 2.48 mV, the step in ``settle`` 5.1 to 6.1 mV, and on the
+       amplifier: wake_col_peak 0.35 to 2.49 mV, the step in ``settle`` 4.9 to 5.8 mV, and on the
        thirty trimmed samples trim exit at most 3.3 mV and wake-up at most 2.7 mV. ``channel``'s first wake-up, before any search, reads code 0 on the fuse pins and
        peaks near 25 mV, which is that code's offset, not charge.
    * - FC-6
@@ -199,13 +199,13 @@ entered the channel benches, and on its extracted netlist where marked so.
      - The replica's drain node may add a slow tail after the step.
      - medium
      - None needed.
-     - ``settle``: the 50 nA to 50 pA step settles to 1% in 224 to 235 us on the extracted amplifier.
+     - ``settle``: the 50 nA to 50 pA step settles to 1% in 224 to 238 us on the extracted amplifier.
    * - R3-3
      - Rz at 1 pA sits below its window.
      - medium
      - A 300 MOhm floor was tried and lost margin at 30 to 300 pA, so the floor stays near
        150 MOhm.
-     - Row pm_1p: 51.7 deg at tt and 59.9 at ss_cold on the extracted amplifier.
+     - Row pm_1p: 51.3 deg at tt and 55.5 at ss_cold on the extracted amplifier.
    * - R3-4
      - At ff_hot and low currents the sink, not the loop, holds the column.
      - medium
@@ -217,3 +217,9 @@ entered the channel benches, and on its extracted netlist where marked so.
      - A diode from the tracking PMOS's far end to o1, and 1 pF on the tracking node.
      - ``wake`` at every corner, and the wake-up row at the end of ``trimmed`` on ten samples a corner
        (wake_samples).
+   * - R4-1
+     - At 100 nA at the bottom of the swing on the slow process M12 leaves saturation (gate 30 to
+       45 mV, 38.6 deg).
+     - high
+     - Buffer and replica at 4 and 8 um, Rs 9% shorter.
+     - ``loop`` at the bottom; row pm_100n_range.

@@ -373,10 +373,10 @@ def mdz(x, y):
 
 # COMPENSATION
 # Cc and Rs sit above the top channel, so m stays local and the out and n1 lanes stay short.
-# Rs is six straight 0.5 um / 93.5 um rhigh segments in series, each drawn at its own length, because
+# Rs is six straight 0.5 um / 85 um rhigh segments in series, each drawn at its own length, because
 # the kit's LVS deck reads a bent rhigh at least w longer than drawn.
 RS_SEGMENTS = 6
-RS_LENGTH = 93.5
+RS_LENGTH = 85
 RS_PITCH = 1.6
 
 

@@ -37,8 +37,10 @@ XM12 out nbias vss vss sg13_lv_nmos w=8u l=2u ng=16 as=1.5p ad=1.5p ps=16u pd=16
 XCc n1 m cap_cmim w=8.94u l=8.94u                    ; 120 fF, integral gain gm1/Cc near 1e8/s for the ramp at 50 nA
 * Rs is rhigh, because a 1 MOhm rppd spreads about 90 fF along its length, which takes Cc's current
 * to ground before it reaches out. No capacitor at m: 60 fF there put the second stage's own loop
-* above 0 dB near 3 to 4 MHz on half the ss_cold mismatch samples.
-XRs m out vss rhigh w=0.5u l=561u                     ; 1.8 MOhm at 27 C, 1.2 at bcs and 70 C, 2.3 at wcs and 0 C
+* above 0 dB near 3 to 4 MHz on half the ss_cold mismatch samples. Above a few nA the crossover
+* follows gm1*Rs*gm_b/Ccol, so Rs is sized with the buffer: longer lifts the 100 nA crossover into
+* that resonance on ss_cold mismatch samples, shorter moves its zero towards the crossover at ff_hot.
+XRs m out vss rhigh w=0.5u l=510u                     ; 1.65 MOhm at 27 C, 1.12 at bcs and 70 C, 2.2 at wcs and 0 C
 
 * TRACKING NULLING RESISTANCE
 * Mz sits in series with Rs at Vds = 0, so it is a resistor of Ut/I. Its gate hangs one diode drop

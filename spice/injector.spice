@@ -8,9 +8,12 @@ XMrn runb run vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 * BUFFER AND REPLICA
 * Narrow and long with their n-wells on vint: no body effect at the bottom of the swing, little
 * DIBL at the top. Both sit at the kit's least width because gate tunnelling into the drain scales
-* with it. Together they have the 0.22 um / 6 um buffer's W/L, which the gate window was sized for.
-XMbuf col gate vint vint sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMrep rep gate vint vint sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; a third of the photocurrent
+* with it. The lengths set the gate window. At 100 nA with vint at the bottom of the swing on the
+* slow process the gate sits near 75 mV, just above the level where the second stage's NMOS leaves
+* saturation and the loop loses its margin. Shorter devices leak more at the top of the swing and
+* lift the 100 nA crossover towards the second stage's resonance near 4 MHz.
+XMbuf col gate vint vint sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMrep rep gate vint vint sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; a third of the photocurrent
 
 * COPY OF THE PHOTOCURRENT
 * The replica's current returns to the column through Md, so all of it is still injected. Md and

@@ -13,11 +13,11 @@ between rows.
     v
    col ---+-----------+-----------------+--------------------------------+
           |           |                 |                                |
-     clamp to vss   Cz 2 pF to vss   sink (hv NMOS)              buffer drain (lv PMOS 0.15/6,
-     (run low)        |              from the o1 clamp            well on vint) and replica 0.15/12
+     clamp to vss   Cz 2 pF to vss   sink (hv NMOS)              buffer drain (lv PMOS 0.15/4,
+     (run low)        |              from the o1 clamp            well on vint) and replica 0.15/8
           |           |                 |                        returning through Md to col
           +--> error_amp: hv PMOS input at ground, folded cascode -> o1 -> PMOS CS stage -> out
-               Cc + 1.8 MOhm rhigh + tracking PMOS (copy of Iph), 5-bit DAC, --[gate switch]--> gate
+               Cc + 1.65 MOhm rhigh + tracking PMOS (copy of Iph), 5-bit DAC, --[gate switch]--> gate
                half-step cell, output preset, anti-windup clamp,                gate hold to vdd
                1 pF on nbias and ncas
                           |                                                     |
@@ -35,32 +35,36 @@ samples a corner where a row has samples. Corners: tt (1.2 V, 27 C), ss_cold (1.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| channel_tt: whole channel, charge error at 1 nA | 5 % | 1.06 | | | met |
+| channel_tt: whole channel, charge error at 1 nA | 5 % | 1.07 | | | met |
 | channel_step: settling of a 1% step at 1 nA | 300 us | none | none | none | open |
-| vph_50p: worst \|Vph\| at 50 pA after trim, 10 samples | 1.5 mV | 0.73 | 0.44 | 0.79 | met |
-| vph_50n: worst \|Vph\| at 50 nA after trim, 10 samples | 1.5 mV | 1.41 | 1.43 | 1.73 | open |
-| ierr_50p: injected-current error at 50 pA | 5 % | 1.62 | 1.24 | 3.47 | met |
-| ierr_50n: injected-current error at 50 nA | 5 % | 1.14 | 1.20 | 1.14 | met |
-| ierr_1p: error at 1 pA (stretch) | 10 % | 40 | 12 | 200 | missed |
-| pm_1p: loop phase margin at 1 pA | 45 deg | 51.2 | 55.4 | none | open |
-| pm_100n: loop phase margin at 100 nA | 45 deg | 56.6 | 58.8 | 46.9 | met |
-| settle: 1% settling after 50 nA to 50 pA | 300 us | 228 | 224 | 235 | met |
-| settle_fast (stretch) | 100 us | 228 | 224 | 235 | missed |
-| wake: wake-up at 1 nA | 30 us | 23.0 | 24.9 | 22.9 | met |
+| vph_50p: worst \|Vph\| at 50 pA after trim, 10 samples | 1.5 mV | 0.73 | 0.44 | 0.82 | met |
+| vph_50n: worst \|Vph\| at 50 nA after trim, 10 samples | 1.5 mV | 1.41 | 1.42 | 1.72 | open |
+| ierr_50p: injected-current error at 50 pA | 5 % | 1.62 | 1.24 | 3.53 | met |
+| ierr_50n: injected-current error at 50 nA | 5 % | 1.14 | 1.21 | 1.13 | met |
+| ierr_1p: error at 1 pA (stretch) | 10 % | 41 | 12 | 228 | missed |
+| pm_1p: loop phase margin at 1 pA | 45 deg | 51.3 | 55.5 | none | open |
+| pm_100n: loop phase margin at 100 nA, whole swing | 45 deg | 56.3 | 52.8 | 47.2 | met |
+| settle: 1% settling after 50 nA to 50 pA | 300 us | 227 | 224 | 238 | met |
+| settle_fast (stretch) | 100 us | 227 | 224 | 238 | missed |
+| wake: wake-up at 1 nA | 30 us | 22.9 | 24.8 | 22.9 | met |
 | idd_active: active supply, reference included | 8 uA | 6.20 | | | met |
 | idd_pd: power-down supply | 100 nA | | | 89.3 | met |
-| pm_sweep: least margin, 1 pA to 100 nA | 45 deg | 37.9 | 21.6 | 0 | open |
-| wake_col_peak: column peak at wake-up | 5 mV | 0.37 | 0.35 | 2.48 | met |
-| wake_samples: wake-up on every trimmed sample | 30 us | 28.4 | 30.2 | 25.3 | open |
-| trim_residual: residual in steps, 10 samples | +/- 0.55 | -0.39 to 0.61 | -0.39 to 0.35 | -0.45 to 0.43 | open |
-| pm_100n_drawn: margin at 100 nA, extracted amplifier alone | 45 deg | 56.6 | 58.8 | 46.9 | met |
+| pm_sweep: least margin, 1 pA to 100 nA | 45 deg | 38.2 | 21.8 | 0 | open |
+| pm_100n_range: pm_100n at 1.08 and 1.32 V, 0 and 70 C | 45 deg | 51.8 | 50.8 | 44.9 | open |
+| wake_col_peak: column peak at wake-up | 5 mV | 0.37 | 0.35 | 2.49 | met |
+| wake_samples: wake-up on every trimmed sample | 30 us | 28.5 | 29.9 | 25.3 | met |
+| trim_residual: residual in steps, 10 samples | +/- 0.55 | -0.39 to 0.61 | -0.39 to 0.35 | -0.45 to 0.44 | open |
+| pm_100n_drawn: margin at 100 nA, extracted amplifier alone | 45 deg | 56.3 | 52.8 | 47.2 | met |
 | model, logic bench, reset test, flow | | | | | not built |
 
-pm_100n_drawn is the loop bench under `signoff/error_amp.toml`, the same deck on the same extracted
-netlist. pm_sweep, wake_col_peak, wake_samples and trim_residual are the project's own rows.
-wake_samples misses on one of thirty samples (ss_cold sample 1, 30.2 us) and trim_residual on one
-(tt sample 3, a search decision not settled within its bit). The schematic was not rerun on this revision;
-Design failures keeps the schematic figures of earlier revisions.
+pm_100n reads vint at the top, the middle and the bottom of the swing. pm_100n_drawn is the loop
+bench under `signoff/error_amp.toml`, the same deck on the same extracted netlist. pm_sweep,
+pm_100n_range, wake_col_peak, wake_samples and trim_residual are the project's own rows.
+pm_100n_range gives the least of the four supply and temperature points at each process, and misses
+only on the fast process at 1.08 V and 70 C, with vint at the bottom of the swing.
+trim_residual misses on one of thirty samples (tt sample 3, a search decision not settled within
+its bit). The schematic was not rerun on this revision; Design failures keeps the schematic figures
+of earlier revisions.
 
 ## Use
 

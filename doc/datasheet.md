@@ -72,9 +72,9 @@ within -8.3 to +3.8 mV (3.6 mV rms).
 | Item | Value |
 |---|---|
 | Cint | 1.00 pF cap_cmim (25.82 um square), reset to vdd by an sg13_hv_pmos |
-| buffer | sg13_lv_pmos 0.15 um / 6 um, n-well on vint, with a 0.15 um / 12 um replica carrying a third of the photocurrent back to the column |
+| buffer | sg13_lv_pmos 0.15 um / 4 um, n-well on vint, with a 0.15 um / 8 um replica carrying a third of the photocurrent back to the column |
 | amplifier | sg13_hv_pmos input pair at ground (16 um / 1 um a side), folded cascode (1.2 uA tail, sinks of 12 um / 2 um a side on their own diode), PMOS common-source stage at 1.8 uA |
-| compensation | Cc 120 fF in series with Rs, a 0.5 um / 561 um rhigh (1.8 MOhm at tt, 1.2 at ff_hot, 2.3 at ss_cold), and a tracking PMOS (1 um / 1 um) at Vds = 0, whose resistance falls as 1/Iph down to a floor near 150 MOhm; Cz 2 pF from the column to vss |
+| compensation | Cc 120 fF in series with Rs, a 0.5 um / 510 um rhigh (1.65 MOhm at tt, 1.12 at ff_hot, 2.2 at ss_cold), and a tracking PMOS (1 um / 1 um) at Vds = 0, whose resistance falls as 1/Iph down to a floor near 150 MOhm; Cz 2 pF from the column to vss |
 | column sink | anti-windup clamp on o1, mirrored at 0.8 into an sg13_hv_nmos sink on the column, with a dead zone of 3 nA of clamp current (a 0.15 um / 60 um NMOS) |
 | bias decoupling | 1 pF cap_cmim from nbias and from ncas to vss inside the amplifier |
 | trim DAC | 5 bits of 1 um / 16 um fingers, 7.9 nA a unit at tt, half-step cell in trim |
@@ -89,24 +89,27 @@ within -8.3 to +3.8 mV (3.6 mV rms).
 - A search decision with less than about 0.15 mV of overdrive is not always settled within its
   100 clocks at 1 MHz when the output starts from a rail. One tt sample was left +0.61 steps off
   (trim_residual is open for it).
-- The wake-up row on the trimmed samples takes 30.2 us on one ss_cold sample of thirty. On samples
-  left below ground by the search the clamp charges the column sink's gate at the release, and the
-  wake-up lasts until Mdz has discharged it (wake_samples is open).
-- The second stage's own loop through Rs, Cc and the tracking PMOS has a resonance near 4 MHz that
-  sits within 3 dB of 0 dB on mismatch samples at ss_cold, and above it on one seed of five. A 60 fF capacitor at m made it
-  oscillate on ss_cold samples (four of ten over the vph_50n limit) and was removed, which leaves 38.6 to 42.6 deg at 10 to 30 nA at
-  ff_hot. |Vph| at 50 nA reaches 1.59 and 1.73 mV on two ff_hot samples.
+- On samples left below ground by the search the clamp charges the column sink's gate at the
+  release, and the wake-up lasts until Mdz has discharged it: 29.9 us on the slowest of the thirty
+  trimmed samples (ss_cold sample 1), against 30 us.
+- The second stage's own loop through Rs, Cc and the tracking PMOS has a resonance near 4 MHz, which
+  sets the loop's margin against mismatch at ss_cold. Five ss_cold samples of the loop bench show no
+  second unity crossing, but Rs and the buffer are sized against it, and a 60 fF capacitor at m made
+  it oscillate on ss_cold samples and was removed. That leaves 40.1 to 44.0 deg at 10 to 30 nA at
+  ff_hot, and |Vph| at 50 nA reaches 1.58 and 1.72 mV on two ff_hot samples.
 - The whole channel's 1% step at 1 nA gives no settling figure: 300 us after the step the current
   sits 1.3 to 1.8 pA away from the current before the step plus the step, against a band of 1 pA.
-- 1 pA cannot be held at ff_hot. The buffer at Vsg = 0 (8.5 pA at the top of the swing) and the drain
+- 1 pA cannot be held at ff_hot. The buffer at Vsg = 0 (12.2 pA at the top of the swing) and the drain
   junctions of the buffer and its replica inject more than the photocurrent, so the column sink holds
   the column instead of the loop. pm_1p has no figure there and the current error at 1 pA is large.
-- The least phase margin over the photocurrent sweep is 37.9 deg at tt and 21.6 at ss_cold (30 to
+- The least phase margin over the photocurrent sweep is 38.2 deg at tt and 21.8 at ss_cold (30 to
   100 pA, top of the swing), because the tracking resistance falls as 1/Iph where the margin asks for
   Iph^-1/2, and because the 60 um floor device Mz2 acts as a distributed RC line there.
-- The loop is sensitive to the series resistance Rs, a rhigh that spreads from 1.2 MOhm at ff_hot to
-  2.3 MOhm at ss_cold.
-- Settling after a 50 nA to 50 pA step is 224 to 235 us, so the 100 us stretch goal is missed. The
+- The loop is sensitive to the series resistance Rs, a rhigh that spreads from 1.12 MOhm at ff_hot to
+  2.2 MOhm at ss_cold. Its zero lies near the crossover at 100 nA on the fast process, where the
+  margin is 47.2 deg at ff_hot and 44.9 deg at 1.08 V and 70 C with vint at the bottom of the swing
+  (46.8 deg at the top).
+- Settling after a 50 nA to 50 pA step is 224 to 238 us, so the 100 us stretch goal is missed. The
   last part of the settling is the sink's slow removal of the charge left by the step and the
   integrator-like tail of the loop at 50 pA, whose crossover lies near 50 kHz.
 - The current error at 1 pA (a stretch goal) is set by leakage into and out of the column: gate

@@ -1,7 +1,7 @@
 # Buffer and pixel switch devices
 
-These notes chose the devices for the first cut. Since then the buffer has become 0.15 um / 6 um with
-a 0.15 um / 12 um replica beside it, and both row lines go low to -0.3 V (see the datasheet). The
+These notes chose the devices for the first cut. Since then the buffer has become 0.15 um / 4 um with
+a 0.15 um / 8 um replica beside it, and both row lines go low to -0.3 V (see the datasheet). The
 tables below are kept as they were run.
 
 The direct-injection buffer is an sg13_lv_pmos of W/L = 0.22 um / 6 um with its n-well on vint. Its gate must reach down to 0.10 V, not 0.15 V as planned, and its ceiling stays at vdd - 0.05 V. The select switch is an sg13_lv_nmos of 0.2 um / 0.13 um whose gate is driven from a select rail below vdd that follows the NMOS threshold (0.80 V at ff_hot, 0.90 V at tt, 1.00 V at ss_cold). The bypass switch is the same device at 0.5 um / 0.13 um with its gate driven to vdd. The integrator's reset is an sg13_hv_pmos of 1 um / 2 um.

@@ -449,3 +449,39 @@ All runs are schematic runs at tt unless a corner is named.
   gate current changing by 0.5 pA over the same swing, which explains part of the drift.
 - Not fixed. Measuring the current before the step later after the release, or a larger step, would
   change the row's bench, which stays as it is; the drift and the release tail are the design's.
+
+## Loop margin at 100 nA at the bottom of the swing
+- Seen: with vint at vdd - 0.4 V, which the loop bench had skipped above 50 nA, pm_100n was 40.2 deg
+  at ss_cold and 38.6 at ss, 1.08 V, 70 C, against 59.0 and 57.9 at the top of the swing. Five
+  ss_cold mismatch samples gave 37.2 to 40.4 deg there. At ff, 1.08 V, 70 C it was 43.4 deg.
+- Cause: the buffer (0.15 um / 6 um with its 0.15 um / 12 um replica) needs its gate at 30 to 45 mV
+  there. M12 then leaves saturation, and at ss_cold the crossover falls from 1.9 to 0.68 MHz.
+- Tried: (1) buffer and replica at 3 and 6 um. The gate sits at 0.105 V and the bottom holds 56.4
+  deg at ss_cold, but the 100 nA crossover rises to 2.7 MHz at ss_cold and 3.5 MHz at ss_cold and
+  1.32 V, where the top of the swing falls to 49.5 deg nominal and to 38.5 deg on a mismatch sample
+  that held 55.8 before. 20 fF added from the gate to vint lowered the margins further, so the loss
+  comes from the buffer's transconductance, not from its smaller gate capacitance. 2 and 4 um lose
+  the 1 pA crossing at the top of the swing at ss, 70 C. (2) 4 and 8 um: every supply and
+  temperature point holds 47.6 deg or more, but trimmed's ss_cold sample 4 oscillates at 4.0 MHz
+  through its 50 nA row (+/-0.8 mV) and vph_50n reaches 1.85 mV. The amplifier's gain from the
+  column to the gate peaks near 4.5 MHz (the second stage's resonance), and the larger buffer lifts
+  the loop gain there (0.3 to 0.9 dB at 50 nA on two loop samples). (3) 4 and 8 um with 0.5 pF more
+  on the column in the injector: the mismatch samples hold, but wake at 1 nA takes 1 to 3 us longer
+  (25.9 us at ss_cold and ff_hot). (4) 4 and 8 um with Rs at 0.82 of its length: the mismatch
+  samples hold, but pm_100n at ff_hot falls to 44.3 deg. (5) A series RC of 0.15 to 0.7 pF and 150
+  to 500 kOhm from o1 to vss damps the resonance but leaves 36 to 45 deg at 100 nA at ff, 1.08 V, 70
+  C, and 10 fF across Rs costs 9 to 19 deg at ss_cold. Attempts 3 to 5 ran on copies of the loop
+  deck on the extracted netlist, four mismatch samples at ss_cold.
+- Fix: buffer and replica at 4 and 8 um, and Rs 0.91 of its length (six 85 um segments, 1.65 MOhm at
+  27 C), so gm1 Rs gm_b at 100 nA stays near its old value. On the full run (`signoff sim
+  signoff/binzero.toml trimmed inject loop settle wake supply channel -j 7`, extracted) the gate
+  sits at 78 mV at the ss_cold bottom and pm_100n is 56.3, 52.8 and 47.2 deg at tt, ss_cold and
+  ff_hot; the twelve supply and temperature points give 50.8 deg or more except at ff, 1.08 V, 70 C.
+  vph_50n is 1.72 mV at its worst (ff_hot sample 8), the thirty trimmed samples wake within 29.9 us,
+  and the other rows stay within a few tenths of their figures, except settle at ff_hot (238 us, 235
+  before) and the stretch row ierr_1p at ff_hot (228 %, 200 before), which the buffer's larger
+  current at Vsg = 0 raises (12.2 pA at the top of the swing, 8.5 before).
+- Five ss_cold mismatch samples of the loop deck on this revision give 45.0 to 52.4 deg at the bottom
+  of the swing at 100 nA, and none has a second unity crossing anywhere in the sweep, where one of
+  them had the resonance above 0 dB at 50 and 100 nA before. At ss, 70 C they give 46.7 to 50.2 deg.
+- Not fixed: at ff, 1.08 V, 70 C the bottom of the swing gives 44.9 deg (pm_100n_range).

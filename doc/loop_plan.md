@@ -23,12 +23,12 @@ trim must hold at every current.
 - **Cz at the buffer:** 2 pF of cap_cmim from the column to vss. It sets Ccol near 2.15 pF whatever the
   pixel array adds, which puts the plant's unity gain at 100 nA below the second pole. The path from
   the column into the folding node is removed (its zero sat within a factor of two of its own pole).
-- **Tracking nulling resistance:** Rz = R_s + R_t. R_s is a 1 MOhm rppd in this plan (built as a 1.8 MOhm rhigh, once the
+- **Tracking nulling resistance:** Rz = R_s + R_t. R_s is a 1 MOhm rppd in this plan (built as a 1.65 MOhm rhigh, once the
   drawn rppd proved too lossy; see Design failures). R_t is a PMOS at Vds = 0
   whose gate sits one diode drop below a replica of o1. That diode carries a copy of the photocurrent,
   so R_t = Ut/Icopy. A second, fixed pair in parallel caps R_t near 150 MOhm at the lowest currents.
-- **Copy of the photocurrent without charge error:** the buffer (0.15/6 um) gets a replica
-  (0.15/12 um) with the same gate, source and well. The replica's drain returns to the column through a
+- **Copy of the photocurrent without charge error:** the buffer (0.15/4 um) gets a replica
+  (0.15/8 um) with the same gate, source and well. The replica's drain returns to the column through a
   thick-oxide NMOS diode, so all of its current is still injected. A cascoded thick-oxide NMOS mirrors
   that diode. Thin-oxide copies leak 0.4 to 9 nA at Vgs = 0 and tunnel into the diode node.
 - **Second stage:** PMOS common source with an NMOS sink. o1 then sits near 0.8 V, so the NMOS cascode
