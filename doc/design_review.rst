@@ -223,3 +223,9 @@ entered the channel benches, and on its extracted netlist where marked so.
      - high
      - Buffer and replica at 4 and 8 um, Rs 9% shorter.
      - ``loop`` at the bottom; row pm_100n_range.
+   * - R4-2
+     - On the fast process at 1.08 V and 70 C the bias currents fall 10 %, and the 100 nA
+       crossover drops below the Rs and Cc zero (44.9 deg).
+     - medium
+     - None kept after three attempts.
+     - Row pm_100n_range (open).

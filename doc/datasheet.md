@@ -108,7 +108,8 @@ within -8.3 to +3.8 mV (3.6 mV rms).
 - The loop is sensitive to the series resistance Rs, a rhigh that spreads from 1.12 MOhm at ff_hot to
   2.2 MOhm at ss_cold. Its zero lies near the crossover at 100 nA on the fast process, where the
   margin is 47.2 deg at ff_hot and 44.9 deg at 1.08 V and 70 C with vint at the bottom of the swing
-  (46.8 deg at the top).
+  (46.8 deg at the top). The bias currents, and gm1 with them, are about 10 % lower at 1.08 V than
+  at 1.32 V, because the kit's NMOS mirrors pass more current at a higher drain voltage.
 - Settling after a 50 nA to 50 pA step is 224 to 238 us, so the 100 us stretch goal is missed. The
   last part of the settling is the sink's slow removal of the charge left by the step and the
   integrator-like tail of the loop at 50 pA, whose crossover lies near 50 kHz.

@@ -485,3 +485,26 @@ All runs are schematic runs at tt unless a corner is named.
   of the swing at 100 nA, and none has a second unity crossing anywhere in the sweep, where one of
   them had the resonance above 0 dB at 50 and 100 nA before. At ss, 70 C they give 46.7 to 50.2 deg.
 - Not fixed: at ff, 1.08 V, 70 C the bottom of the swing gives 44.9 deg (pm_100n_range).
+
+## Loop margin at 100 nA on the fast process at 1.08 V
+- Seen: pm_100n_range gives 44.9 deg at ff, 1.08 V, 70 C with vint at the bottom of the swing (46.8
+  at the top), against 47.2 at ff_hot.
+- Cause: at ff_hot Rs (1.12 MOhm) and Cc (108 fF) put the compensation zero at 1.32 MHz, at the
+  100 nA crossover, so its phase lead is near 45 deg. From 1.32 to 1.08 V the bias currents fall
+  about 10 %. The pbias leg's NMOS (Mn1, 0.5 um / 1 um) has its drain on pbias, which follows vdd,
+  and the kit's lv NMOS in weak inversion at 70 C passes 9 % less at 0.785 V than at 1.02 V (6 % at
+  4 um length). A deck of the bias block with the bench reference at ff, 70 C reads Mn1 at 172 and
+  156 nA and a tail finger at 180 and 160 nA. gm1 falls with the tail, and copies of the loop deck
+  on the extracted netlist put the 100 nA crossover at 1.35 MHz at 1.32 V and 1.23 MHz at 1.08 V,
+  below the zero.
+- Tried, on copies of the loop deck on the extracted netlist: (1) the pcas diode Mp3 at 6 um
+  instead of 12 um, which lifts the o1 cascode at ff_hot from 40 mV to 0.1 V. It gives 45.3 deg at
+  ff, 1.08 V, 70 C, and in a full run vph_50n is 1.56 mV at its worst, but the ff_hot margins at 3 and
+  10 pA fall from 34.3 and 39.1 deg to 21.5 and 34.6 (pm_sweep), so it was left out. (2) With (1),
+  the tail fingers at 1 um / 1 um: the drop stays at 10 %, the tail current rises 11 % at ff_hot,
+  and the ss_cold bottom falls to 45.3 deg. (3) With (1), Mn1 at 1 um / 2 um or 2 um / 4 um:
+  the drop stays at 10 %, the bias currents rise 17 and 41 %, and ss_cold loses its margin at the
+  top of the swing. A self-cascode Mn1 (a deck of that leg alone at tt, ss and ff) cuts the drop to
+  about 2 %, but raises the ss_cold bias by 15 to 19 % against tt, which lifts the ss_cold crossover
+  towards the second stage's resonance, so it was not built.
+- Not fixed: listed as pm_100n_range, 44.9 deg.
