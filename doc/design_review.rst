@@ -91,7 +91,8 @@ entered the channel benches, and on its extracted netlist where marked so.
      - Reference current and logic leakage in power-down.
      - medium
      - Series switch on iref opened by pd; the bench reference is a kit PMOS mirror from vdd.
-     - ``supply`` at ff_hot with pd high. The logic's leakage waits for its cell netlist (pending).
+     - ``supply`` at ff_hot with pd high, the analog channel alone. Missed with the logic: its leakage
+       at ff_hot is not yet in idd_pd and by itself exceeds the limit (pending).
    * - R2-1
      - Phase margin is near zero at mid-range photocurrents, and the rows read only 1 pA and
        100 nA.

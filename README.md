@@ -42,13 +42,13 @@ samples a corner where a row has samples. Corners: tt (1.2 V, 27 C), ss_cold (1.
 | ierr_50p: injected-current error at 50 pA | 5 % | 1.62 | 1.24 | 3.53 | met |
 | ierr_50n: injected-current error at 50 nA | 5 % | 1.14 | 1.21 | 1.13 | met |
 | ierr_1p: error at 1 pA (stretch) | 10 % | 41 | 12 | 228 | missed |
-| pm_1p: loop phase margin at 1 pA | 45 deg | 51.3 | 55.5 | none | open |
+| pm_1p: loop phase margin at 1 pA, held at tt and ss_cold only | 45 deg | 51.3 | 55.5 | none | open |
 | pm_100n: loop phase margin at 100 nA, whole swing | 45 deg | 56.3 | 52.8 | 47.2 | met |
 | settle: 1% settling after 50 nA to 50 pA | 300 us | 227 | 224 | 238 | met |
 | settle_fast (stretch) | 100 us | 227 | 224 | 238 | missed |
 | wake: wake-up at 1 nA | 30 us | 22.9 | 24.8 | 22.9 | met |
 | idd_active: active supply, reference included | 8 uA | 6.20 | | | met |
-| idd_pd: power-down supply | 100 nA | | | 89.3 | met |
+| idd_pd: power-down supply, analog channel alone | 100 nA | | | 89.3 | missed with the logic |
 | pm_sweep: least margin, 1 pA to 100 nA | 45 deg | 38.2 | 21.8 | 0 | open |
 | pm_100n_range: pm_100n at 1.08 and 1.32 V, 0 and 70 C | 45 deg | 51.8 | 50.8 | 44.9 | open |
 | wake_col_peak: column peak at wake-up | 5 mV | 0.37 | 0.35 | 2.49 | met |
@@ -56,6 +56,20 @@ samples a corner where a row has samples. Corners: tt (1.2 V, 27 C), ss_cold (1.
 | trim_residual: residual in steps, 10 samples | +/- 0.55 | -0.39 to 0.61 | -0.39 to 0.35 | -0.45 to 0.44 | open |
 | pm_100n_drawn: margin at 100 nA, extracted amplifier alone | 45 deg | 56.3 | 52.8 | 47.2 | met |
 | model, logic bench, reset test, flow | | | | | not built |
+
+ierr_50p and ierr_50n compare the charge on Cint from vint 20 mV below vdd to the bottom of the
+0.4 V swing with the photocurrent times that time, so the reset switch's pedestal is left out, and
+so are the buffer's n-well junction's leakage and capacitance (pending row buffer_well_junction).
+
+idd_pd is the analog channel alone. The trim and wake logic stays powered through power-down to
+time the wake-up, and its leakage at ff_hot is not yet in the figure and by itself exceeds the limit,
+so idd_pd is missed once the logic is counted (pending row logic_leakage).
+
+pm_1p holds at the tt and ss_cold corners only. The loop's supply and temperature runs print it at
+every point, and it is missed on the fast process at every point (no unity crossing at the top of
+the swing, and 13.1 deg at the bottom at 1.32 V and 0 C), on the typical process at 70 C (no
+crossing at the top, 43.3 deg at the bottom at 1.08 V) and on the slow process at 1.32 V and 70 C
+(no crossing at the top).
 
 pm_100n reads vint at the top, the middle and the bottom of the swing. pm_100n_drawn is the loop
 bench under `signoff/error_amp.toml`, the same deck on the same extracted netlist. pm_sweep,

@@ -99,9 +99,20 @@ within -8.3 to +3.8 mV (3.6 mV rms).
   ff_hot, and |Vph| at 50 nA reaches 1.58 and 1.72 mV on two ff_hot samples.
 - The whole channel's 1% step at 1 nA gives no settling figure: 300 us after the step the current
   sits 1.3 to 1.8 pA away from the current before the step plus the step, against a band of 1 pA.
-- 1 pA cannot be held at ff_hot. The buffer at Vsg = 0 (12.2 pA at the top of the swing) and the drain
-  junctions of the buffer and its replica inject more than the photocurrent, so the column sink holds
-  the column instead of the loop. pm_1p has no figure there and the current error at 1 pA is large.
+- 1 pA is held at the tt and ss_cold corners only (51.3 and 55.5 deg). pm_1p is also missed on the
+  fast process at every supply and temperature, on the typical process at 70 C and on the slow
+  process at 1.32 V and 70 C. There, at the top of the swing, the buffer at Vsg = 0 (12.2 pA at
+  ff_hot) and the drain junctions of the buffer and its replica inject more than the photocurrent, so
+  the column sink holds the column instead of the loop and there is no unity crossing. Lower in the
+  swing the margin falls to 13.1 deg on the fast process at 1.32 V and 0 C and to 43.3 deg on the
+  typical process at 1.08 V and 70 C. The current error at 1 pA is large at ff_hot.
+- idd_pd (89.3 nA at ff_hot) is the analog channel alone. The trim and wake logic stays powered
+  through power-down, and its leakage at ff_hot is not yet in that figure and by itself exceeds the
+  100 nA limit.
+- ierr_50p and ierr_50n are the charge on Cint from vint 20 mV below vdd to the bottom of the 0.4 V
+  swing against the photocurrent times that time, so the reset switch's pedestal is left out. They
+  also leave out the buffer's n-well junction to the substrate, both its leakage and its capacitance,
+  which takes a share of the ramp current from Cint.
 - The least phase margin over the photocurrent sweep is 38.2 deg at tt and 21.8 at ss_cold (30 to
   100 pA, top of the swing), because the tracking resistance falls as 1/Iph where the margin asks for
   Iph^-1/2, and because the 60 um floor device Mz2 acts as a distributed RC line there.
