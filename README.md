@@ -29,7 +29,7 @@ between rows.
 
 Every channel figure below comes from one run on this revision with the error amplifier's
 extracted netlist (capacitance only, from `layout/error_amp.py`) and the other blocks' schematics:
-`signoff sim signoff/binzero.toml trimmed inject loop settle wake supply channel -j 8`, ten mismatch
+`signoff sim signoff/binzero.toml trimmed inject loop settle wake supply channel -j 7`, ten mismatch
 samples a corner where a row has samples. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ff_hot
 (1.32 V, 70 C). Open rows are listed with their reasons in `signoff/pending`, which CI prints.
 
