@@ -22,9 +22,9 @@ entered the channel benches, and on its extracted netlist where marked so.
        the balance point and leaves up to a whole step.
      - high
      - Half-step cell on the mirror-side folding node, on only while tm is high.
-     - Row trim_residual on ``trimmed``, ten samples at each corner: -0.45 to +0.44 steps on 29 of
-       30 samples on the extracted amplifier, and +0.61 on tt sample 3, where one decision was not
-       settled within its bit (DR-2). It was -0.71 to +0.46 before the DAC was rebuilt of
+     - Row trim_residual on ``trimmed``, ten samples at each corner: -0.48 to +0.41 steps on the
+       30 samples on the extracted amplifier. A decision with little overdrive can still go
+       unsettled within its bit (DR-2). It was -0.71 to +0.46 before the DAC was rebuilt of
        1 um / 16 um fingers. The logic smoke
        test checks codes 17 and 6 from balance points 16.7 and 5.6. The self-checking logic bench
        with offsets at k +/- 0.45 and k +/- 0.55 steps is not built yet (pending).
@@ -35,9 +35,10 @@ entered the channel benches, and on its extracted netlist where marked so.
      - 100 clocks of 1 us a bit, so 0.05 mV crosses the threshold from the previous rail.
      - ``trimmed`` runs the search at 500 kHz, pulses rst_n and runs it again at 1 MHz on the same
        logic instance, on every sample and corner, and prints code, code_500khz and
-       search_mismatch. The channel then works on the 1 MHz code. search_mismatch is 0 on 29 of
-       the thirty runs and 1 on tt sample 3, where a decision with about 0.14 mV of overdrive,
-       started from a rail, was not settled in 100 us (Design failures). The check searched at
+       search_mismatch. The channel then works on the 1 MHz code. search_mismatch is 0 on all
+       thirty runs of the present layout's samples; on an earlier layout's samples a decision with
+       about 0.14 mV of overdrive, started from a rail, was not settled in 100 us (Design
+       failures). The check searched at
        2 MHz before, which took ngspice six times as long as the same stretch at 500 kHz.
    * - DR-3
      - Cz from o1 closes a positive loop through the buffer, and a probe at the amplifier input
@@ -54,7 +55,7 @@ entered the channel benches, and on its extracted netlist where marked so.
      - Gate held at vdd and the output preset to vdd while run and tm are low; one signal (run)
        releases clamp, hold and gate switch.
      - ``wake`` at 1 nA, rows wake and wake_col_peak, and row wake_samples on the wake-up row at
-       the end of ``trimmed``, ten mismatch samples a corner, whose codes (7 to 29) give offsets of
+       the end of ``trimmed``, ten mismatch samples a corner, whose codes (12 to 22) give offsets of
        both signs; the bench prints the code and the offset sign. The integrator reset is held
        through wake-up, so the current is read in the reset switch's own supply.
    * - DR-5
@@ -84,9 +85,9 @@ entered the channel benches, and on its extracted netlist where marked so.
        of the loop deck, rppd Rs) found the loop gain back above 0 dB at 10 nA with Rs 20% high
        (0.7 deg at tt, -4.0 at ss_cold). Rs is now a rhigh, whose corners alone span 1.12 to
        2.2 MOhm in its present length, so the corners are the spread. On the extracted amplifier the
-       10 to 30 nA points hold 51 to 62 deg at tt and ss_cold and 40 to 44 at ff_hot, and the loop
-       deck with the kit's mismatch models shows no second unity crossing on five ss_cold samples
-       (rz_spread, pm_sweep).
+       10 to 30 nA points hold 51 to 62 deg at tt and ss_cold and 40 to 44 at ff_hot. The loop
+       deck with the kit's mismatch models on five ss_cold samples finds one whose second stage's
+       resonance lifts the loop gain above 0 dB at 100 nA, 14.3 deg at 4.5 MHz (rz_spread, open).
    * - DR-9
      - Reference current and logic leakage in power-down.
      - medium
@@ -108,8 +109,8 @@ entered the channel benches, and on its extracted netlist where marked so.
      - The charge is read in Cint's own branch (its bottom plate is the pin cbot), over the swing
        from vdd - 0.02 V to vdd - 0.4 V. The buffer's n-well junction had to be left out (pending
        row buffer_well_junction).
-     - ``inject`` and ``channel`` integrate the current in Cint's branch. ierr_50p is 1.39% at tt
-       and 3.27% at ff_hot since the row lines go to -0.3 V (FC-2).
+     - ``inject`` and ``channel`` integrate the current in Cint's branch. ierr_50p is 1.62% at tt
+       and 3.53% at ff_hot on the extracted amplifier, with the row lines at -0.3 V (FC-2).
    * - R2-3
      - The amplifier sits on a rail when the clamp releases.
      - high
@@ -136,7 +137,7 @@ entered the channel benches, and on its extracted netlist where marked so.
      - Both row lines go low to -0.3 V (drivers with their NMOS bodies on that rail); the clamp is
        an sg13_hv_nmos of 1 um / 0.45 um. The datasheet states the levels.
      - ``dev_select`` prints the clamp's and a switch's leakage at -0.2, -0.3 and -0.4 V (ff_hot at
-       -0.3 V: 0.028 pA a switch at +1.5 mV, clamp 0.135 pA). Row ierr_50p: 3.27% at ff_hot.
+       -0.3 V: 0.028 pA a switch at +1.5 mV, clamp 0.135 pA). Row ierr_50p: 3.53% at ff_hot.
    * - FC-3
      - The loop gain rises above 0 dB again near 20 MHz, past the first crossover.
      - high
@@ -157,9 +158,10 @@ entered the channel benches, and on its extracted netlist where marked so.
      - Anti-windup clamp on o1 mirrored into a thick-oxide column sink; row timing with pd between
        rows and the reset held through wake-up (datasheet).
      - Every channel bench prints the column's positive peak at each event. On the extracted
-       amplifier: wake_col_peak 0.35 to 2.49 mV, the step in ``settle`` 4.9 to 5.8 mV, and on the
-       thirty trimmed samples trim exit at most 3.3 mV and wake-up at most 2.7 mV. ``channel``'s first wake-up, before any search, reads code 0 on the fuse pins and
-       peaks near 25 mV, which is that code's offset, not charge.
+       amplifier: wake_col_peak 0.36 to 2.53 mV, the step in ``settle`` 4.9 to 5.8 mV, and on the
+       thirty trimmed samples trim exit at most 3.4 mV and wake-up at most 2.7 mV. ``channel``'s
+       first wake-up, before any search, reads code 0 on the fuse pins and peaks at 18 to 28 mV,
+       which is that code's offset, not charge.
    * - FC-6
      - settle, channel_step and wake print figures that their windows do not support.
      - high
@@ -200,13 +202,13 @@ entered the channel benches, and on its extracted netlist where marked so.
      - The replica's drain node may add a slow tail after the step.
      - medium
      - None needed.
-     - ``settle``: the 50 nA to 50 pA step settles to 1% in 224 to 238 us on the extracted amplifier.
+     - ``settle``: the 50 nA to 50 pA step settles to 1% in 226 to 241 us on the extracted amplifier.
    * - R3-3
      - Rz at 1 pA sits below its window.
      - medium
      - A 300 MOhm floor was tried and lost margin at 30 to 300 pA, so the floor stays near
        150 MOhm.
-     - Row pm_1p: 51.3 deg at tt and 55.5 at ss_cold on the extracted amplifier.
+     - Row pm_1p: 51.2 deg at tt and 55.4 at ss_cold on the extracted amplifier.
    * - R3-4
      - At ff_hot and low currents the sink, not the loop, holds the column.
      - medium
@@ -226,7 +228,7 @@ entered the channel benches, and on its extracted netlist where marked so.
      - ``loop`` at the bottom; row pm_100n_range.
    * - R4-2
      - On the fast process at 1.08 V and 70 C the bias currents fall 10 %, and the 100 nA
-       crossover drops below the Rs and Cc zero (44.9 deg).
+       crossover drops below the Rs and Cc zero (44.8 deg).
      - medium
      - None kept after three attempts.
      - Row pm_100n_range (open).

@@ -274,7 +274,11 @@ N1 = [
     ("XM5", "nmos", 2, 0.5, ["fold1", "o1"], ["ncas"]),
     ("XM6", "nmos", 2, 0.5, ["fold2", "mir"], ["ncas"]),
     ("t9", "ptap", "vss"),
-    ("XM12", "nmos", 0.5, 2, ["vss", "out"] * 8 + ["vss"], ["nbias"] * 16),   # 0.5 um fingers, as Mbl
+    # XM12 in two halves of eight 0.5 um fingers (as Mbl) with a substrate tie between, so every part
+    # of its active lies within LU.b's 20 um of a tie.
+    ("XM12", "nmos", 0.5, 2, ["vss", "out"] * 4 + ["vss"], ["nbias"] * 8),
+    ("t9b", "ptap", "vss"),
+    ("XM12b", "nmos", 0.5, 2, ["vss", "out"] * 4 + ["vss"], ["nbias"] * 8),
     ("XMbl", "nmos", 0.5, 1, ["vss", "o1r", "vss"], ["nbias"] * 2),
     ("XMf", "nmos", 0.5, 5, ["vss", "x2"], ["nbias"]),
     ("t10", "ptap", "vss"),

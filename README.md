@@ -37,24 +37,24 @@ samples a corner where a row has samples. Corners: tt (1.2 V, 27 C), ss_cold (1.
 |---|---|---|---|---|---|
 | channel_tt: whole channel, charge error at 1 nA | 5 % | 1.07 | | | met |
 | channel_step: settling of a 1% step at 1 nA | 300 us | none | none | none | open |
-| vph_50p: worst \|Vph\| at 50 pA after trim, 10 samples | 1.5 mV | 0.73 | 0.44 | 0.82 | met |
-| vph_50n: worst \|Vph\| at 50 nA after trim, 10 samples | 1.5 mV | 1.41 | 1.42 | 1.72 | open |
+| vph_50p: worst \|Vph\| at 50 pA after trim, 10 samples | 1.5 mV | 0.64 | 0.49 | 0.73 | met |
+| vph_50n: worst \|Vph\| at 50 nA after trim, 10 samples | 1.5 mV | 1.56 | 1.53 | 1.25 | open |
 | ierr_50p: injected-current error at 50 pA | 5 % | 1.62 | 1.24 | 3.53 | met |
 | ierr_50n: injected-current error at 50 nA | 5 % | 1.14 | 1.21 | 1.13 | met |
-| ierr_1p: error at 1 pA (stretch) | 10 % | 41 | 12 | 228 | missed |
-| pm_1p: loop phase margin at 1 pA, held at tt and ss_cold only | 45 deg | 51.3 | 55.5 | none | open |
-| pm_100n: loop phase margin at 100 nA, whole swing | 45 deg | 56.3 | 52.8 | 47.2 | met |
-| settle: 1% settling after 50 nA to 50 pA | 300 us | 227 | 224 | 238 | met |
-| settle_fast (stretch) | 100 us | 227 | 224 | 238 | missed |
-| wake: wake-up at 1 nA | 30 us | 22.9 | 24.8 | 22.9 | met |
+| ierr_1p: error at 1 pA (stretch) | 10 % | 41 | 11 | 230 | missed |
+| pm_1p: loop phase margin at 1 pA, held at tt and ss_cold only | 45 deg | 51.2 | 55.4 | none | open |
+| pm_100n: loop phase margin at 100 nA, whole swing | 45 deg | 56.2 | 52.7 | 47.1 | met |
+| settle: 1% settling after 50 nA to 50 pA | 300 us | 230 | 226 | 241 | met |
+| settle_fast (stretch) | 100 us | 230 | 226 | 241 | missed |
+| wake: wake-up at 1 nA | 30 us | 23.0 | 24.9 | 23.0 | met |
 | idd_active: active supply, reference included | 8 uA | 6.20 | | | met |
 | idd_pd: power-down supply, analog channel alone | 100 nA | | | 89.3 | missed with the logic |
-| pm_sweep: least margin, 1 pA to 100 nA | 45 deg | 38.2 | 21.8 | 0 | open |
-| pm_100n_range: pm_100n at 1.08 and 1.32 V, 0 and 70 C | 45 deg | 51.8 | 50.8 | 44.9 | open |
-| wake_col_peak: column peak at wake-up | 5 mV | 0.37 | 0.35 | 2.49 | met |
-| wake_samples: wake-up on every trimmed sample | 30 us | 28.5 | 29.9 | 25.3 | met |
-| trim_residual: residual in steps, 10 samples | +/- 0.55 | -0.39 to 0.61 | -0.39 to 0.35 | -0.45 to 0.44 | open |
-| pm_100n_drawn: margin at 100 nA, extracted amplifier alone | 45 deg | 56.3 | 52.8 | 47.2 | met |
+| pm_sweep: least margin, 1 pA to 100 nA | 45 deg | 38.1 | 21.8 | 0 | open |
+| pm_100n_range: pm_100n at 1.08 and 1.32 V, 0 and 70 C | 45 deg | 51.7 | 50.7 | 44.8 | open |
+| wake_col_peak: column peak at wake-up | 5 mV | 0.39 | 0.36 | 2.53 | met |
+| wake_samples: wake-up on every trimmed sample | 30 us | 30.8 | 31.7 | 28.1 | open |
+| trim_residual: residual in steps, 10 samples | +/- 0.55 | -0.48 to 0.39 | -0.45 to 0.41 | -0.21 to 0.41 | met |
+| pm_100n_drawn: margin at 100 nA, extracted amplifier alone | 45 deg | 56.2 | 52.7 | 47.1 | met |
 | model, logic bench, reset test, flow | | | | | not built |
 
 ierr_50p and ierr_50n compare the charge on Cint from vint 20 mV below vdd to the bottom of the
@@ -67,18 +67,23 @@ so idd_pd is missed once the logic is counted (pending row logic_leakage).
 
 pm_1p holds at the tt and ss_cold corners only. The loop's supply and temperature runs print it at
 every point, and it is missed on the fast process at every point (no unity crossing at the top of
-the swing, and 13.1 deg at the bottom at 1.32 V and 0 C), on the typical process at 70 C (no
-crossing at the top, 43.3 deg at the bottom at 1.08 V) and on the slow process at 1.32 V and 70 C
-(no crossing at the top).
+the swing, and 13.0 deg at the bottom at 1.32 V and 0 C), on the typical process at 70 C (no
+crossing at the top, 43.3 deg at the bottom at 1.08 V and 39.0 at 1.32 V) and on the slow process
+at 1.32 V and 70 C (no crossing at the top).
 
 pm_100n reads vint at the top, the middle and the bottom of the swing. pm_100n_drawn is the loop
 bench under `signoff/error_amp.toml`, the same deck on the same extracted netlist. pm_sweep,
 pm_100n_range, wake_col_peak, wake_samples and trim_residual are the project's own rows.
 pm_100n_range gives the least of the four supply and temperature points at each process, and misses
 only on the fast process at 1.08 V and 70 C, with vint at the bottom of the swing.
-trim_residual misses on one of thirty samples (tt sample 3, a search decision not settled within
-its bit). The schematic was not rerun on this revision; Design failures keeps the schematic figures
-of earlier revisions.
+wake_samples misses on four of thirty samples (tt sample 5 and ss_cold samples 1, 3 and 7, 30.5 to
+31.7 us), all left below ground by the search. pm_100n has no mismatch samples in its row: five
+ss_cold samples of the loop deck, run from a copy of the configuration with a five-sample row, give
+45.4 to 54.0 deg at the bottom of the swing, but one has 14.3 deg at the top, where the second
+stage's resonance lifts the loop gain above 0 dB (pending row rz_spread). The mismatch samples come
+from the kit's mismatch models with fixed seeds, drawn in the order of the devices in the netlist, so
+a layout change that reorders the extracted devices draws other samples. The schematic was not rerun
+on this revision; Design failures keeps the schematic figures of earlier revisions.
 
 ## Use
 
@@ -100,8 +105,8 @@ pending list, which `make test` prints at its end.
 logic's co-simulation library and the layout from source and then calls `make test`.
 Its time is printed at its end. The clean-clone run of this revision took 23 minutes on 8 cores and
 175 CPU-minutes (26 minutes and 200 CPU-minutes on an earlier run of the same circuit), more than
-the 150 CPU-minutes that CI aims at, so a 2-core machine needs 90 to 100 minutes. The two sign-off runs go side by side. The channel's benches alone (the run that the
-results above come from) took 26 minutes on 7 cores and 173 CPU-minutes, most of it in the thirty
+the 150 CPU-minutes that CI aims at, so a 2-core machine needs 90 to 100 minutes. The two sign-off
+runs go side by side. The channel's benches alone (the run that the results above come from) took 31 minutes on 7 cores and 217 CPU-minutes, most of it in the thirty
 runs of trimmed, each with two searches of about 520 clocks. The loop's supply and temperature row
 adds twelve short runs of the loop deck, about 5 CPU-minutes.
 

@@ -59,13 +59,13 @@ With tm high the column is clamped, the gate switch is open and the comparator r
 output. The search takes 102 clocks a bit from the MSB, with the half-step cell on, and raises done
 after about 525 us at 1 MHz. The tester then copies the code onto the fuse pins. When tm falls the
 code returns to the fuse pins and run rises after the wake count. The search at 1 MHz finds the same
-code as a search at 500 kHz on 29 of the 30 sample and corner runs (Known limits). Before the first
+code as a search at 500 kHz on all 30 sample and corner runs (Known limits). Before the first
 search the fuse pins read code 0, which puts the column about 22 mV high.
 
 The step is 1.25 mV near 27 C and follows absolute temperature, as gm1 of the input pair does. On
-the thirty trimmed samples it is 0.94 to 1.23 mV at ss_cold, 1.08 to 1.38 mV at tt and 1.36 to
-1.64 mV at ff_hot, so 31 steps cover at least +/-14.6 mV. The untrimmed offset of those samples lies
-within -8.3 to +3.8 mV (3.6 mV rms).
+the thirty trimmed samples it is 0.92 to 1.25 mV at ss_cold, 1.06 to 1.40 mV at tt and 1.33 to
+1.66 mV at ff_hot, so 31 steps cover at least +/-14.2 mV. The untrimmed offset of those samples lies
+within -6.0 to +5.9 mV (3.4 mV rms).
 
 ## Design values
 
@@ -84,28 +84,33 @@ within -8.3 to +3.8 mV (3.6 mV rms).
 
 - Every channel figure comes from the drawn error amplifier's extracted netlist (capacitance only),
   with the other blocks as schematics.
-- The trim range is about +/-20 mV at tt. Its step follows gm1, so at ss_cold the range is +/-14.6
-  to +/-19 mV on the samples, which still covers their offsets with at least 6 mV to spare.
+- The trim range is about +/-20 mV at tt. Its step follows gm1, so at ss_cold the range is +/-14.2
+  to +/-19.4 mV on the samples, which still covers their offsets with at least nine codes (9.1 mV,
+  ss_cold sample 7) to spare.
 - A search decision with less than about 0.15 mV of overdrive is not always settled within its
-  100 clocks at 1 MHz when the output starts from a rail. One tt sample was left +0.61 steps off
-  (trim_residual is open for it).
+  100 clocks at 1 MHz when the output starts from a rail (Design failures, under a search decision
+  near a step boundary). On the thirty samples of this revision the 1 MHz and 500 kHz searches
+  agree, and the residual lies within -0.48 to +0.41 steps.
 - On samples left below ground by the search the clamp charges the column sink's gate at the
-  release, and the wake-up lasts until Mdz has discharged it: 29.9 us on the slowest of the thirty
-  trimmed samples (ss_cold sample 1), against 30 us.
+  release, and the wake-up lasts until Mdz has discharged it: 30.5 to 31.7 us on four of the thirty
+  trimmed samples (tt sample 5, ss_cold samples 1, 3 and 7), against 30 us (wake_samples is open).
 - The second stage's own loop through Rs, Cc and the tracking PMOS has a resonance near 4 MHz, which
-  sets the loop's margin against mismatch at ss_cold. Five ss_cold samples of the loop bench show no
-  second unity crossing, but Rs and the buffer are sized against it, and a 60 fF capacitor at m made
-  it oscillate on ss_cold samples and was removed. That leaves 40.1 to 44.0 deg at 10 to 30 nA at
-  ff_hot, and |Vph| at 50 nA reaches 1.58 and 1.72 mV on two ff_hot samples.
+  sets the loop's margin against mismatch at ss_cold. Rs and the buffer are sized against it, and a
+  60 fF capacitor at m made it oscillate on ss_cold samples and was removed, which leaves 40.0 to
+  44.0 deg at 10 to 30 nA at ff_hot. On one of five ss_cold samples of the loop bench the resonance
+  still lifts the loop gain above 0 dB at 100 nA at the top of the swing: the crossover moves to
+  4.5 MHz with 14.3 deg. The other four hold 45.4 deg or more at 100 nA.
+- |Vph| at 50 nA reaches 1.56 and 1.53 mV on the two trimmed samples that the search left nearest
+  half a step off (tt sample 6 and ss_cold sample 1, -0.48 and -0.45 steps).
 - The whole channel's 1% step at 1 nA gives no settling figure: 300 us after the step the current
-  sits 1.3 to 1.8 pA away from the current before the step plus the step, against a band of 1 pA.
-- 1 pA is held at the tt and ss_cold corners only (51.3 and 55.5 deg). pm_1p is also missed on the
+  sits 1.3 to 1.9 pA away from the current before the step plus the step, against a band of 1 pA.
+- 1 pA is held at the tt and ss_cold corners only (51.2 and 55.4 deg). pm_1p is also missed on the
   fast process at every supply and temperature, on the typical process at 70 C and on the slow
   process at 1.32 V and 70 C. There, at the top of the swing, the buffer at Vsg = 0 (12.2 pA at
   ff_hot) and the drain junctions of the buffer and its replica inject more than the photocurrent, so
   the column sink holds the column instead of the loop and there is no unity crossing. Lower in the
-  swing the margin falls to 13.1 deg on the fast process at 1.32 V and 0 C and to 43.3 deg on the
-  typical process at 1.08 V and 70 C. The current error at 1 pA is large at ff_hot.
+  swing the margin falls to 13.0 deg on the fast process at 1.32 V and 0 C and to 43.3 and 39.0 deg
+  on the typical process at 1.08 and 1.32 V and 70 C. The current error at 1 pA is large at ff_hot.
 - idd_pd (89.3 nA at ff_hot) is the analog channel alone. The trim and wake logic stays powered
   through power-down, and its leakage at ff_hot is not yet in that figure and by itself exceeds the
   100 nA limit.
@@ -113,15 +118,15 @@ within -8.3 to +3.8 mV (3.6 mV rms).
   swing against the photocurrent times that time, so the reset switch's pedestal is left out. They
   also leave out the buffer's n-well junction to the substrate, both its leakage and its capacitance,
   which takes a share of the ramp current from Cint.
-- The least phase margin over the photocurrent sweep is 38.2 deg at tt and 21.8 at ss_cold (30 to
+- The least phase margin over the photocurrent sweep is 38.1 deg at tt and 21.8 at ss_cold (30 to
   100 pA, top of the swing), because the tracking resistance falls as 1/Iph where the margin asks for
   Iph^-1/2, and because the 60 um floor device Mz2 acts as a distributed RC line there.
 - The loop is sensitive to the series resistance Rs, a rhigh that spreads from 1.12 MOhm at ff_hot to
   2.2 MOhm at ss_cold. Its zero lies near the crossover at 100 nA on the fast process, where the
-  margin is 47.2 deg at ff_hot and 44.9 deg at 1.08 V and 70 C with vint at the bottom of the swing
+  margin is 47.1 deg at ff_hot and 44.8 deg at 1.08 V and 70 C with vint at the bottom of the swing
   (46.8 deg at the top). The bias currents, and gm1 with them, are about 10 % lower at 1.08 V than
   at 1.32 V, because the kit's NMOS mirrors pass more current at a higher drain voltage.
-- Settling after a 50 nA to 50 pA step is 224 to 238 us, so the 100 us stretch goal is missed. The
+- Settling after a 50 nA to 50 pA step is 226 to 241 us, so the 100 us stretch goal is missed. The
   last part of the settling is the sink's slow removal of the charge left by the step and the
   integrator-like tail of the loop at 50 pA, whose crossover lies near 50 kHz.
 - The current error at 1 pA (a stretch goal) is set by leakage into and out of the column: gate

@@ -356,9 +356,12 @@ All runs are schematic runs at tt unless a corner is named.
   the samples beyond the trim range (next entry).
 - Not fixed. Still untried: a wider tail for a larger gm1 (about 2 uA left under idd_active, but the
   trim step scales as 1/gm1), and a finer trim step.
-- After the offset fix (Trim range short of the offset spread, below), the full run on this
-  revision has 2 of 30 samples over, both at ff_hot (1.73 mV on sample 8, 1.59 on sample 2), where
-  the margin at 10 to 30 nA is 38.6 to 42.6 deg. tt and ss_cold are within 1.41 and 1.43 mV.
+- After the offset fix (Trim range short of the offset spread, below), the full run of that
+  revision had 2 of 30 samples over, both at ff_hot (1.73 mV on sample 8, 1.59 on sample 2), where
+  the margin at 10 to 30 nA is 38.6 to 42.6 deg. tt and ss_cold were within 1.41 and 1.43 mV.
+- On the present layout's samples 2 of 30 are over: 1.56 mV on tt sample 6 and 1.53 on ss_cold
+  sample 1, the two samples that the search left nearest half a step off (-0.48 and -0.45 steps).
+  ff_hot is within 1.25 mV.
 
 ## Trim range short of the offset spread
 - Seen: in the full run on this revision, sample 8 has an untrimmed offset of 21.0 mV at tt, 23.3 at
@@ -392,7 +395,7 @@ All runs are schematic runs at tt unless a corner is named.
   21 fingers (1.25 mV at tt) cover it.
 
 ## Search decision near a step boundary
-- Seen: in the full run on this revision, tt sample 3 found code 9 at 1 MHz and code 10 at 500 kHz,
+- Seen: in full runs of earlier layouts, tt sample 3 found code 9 at 1 MHz and code 10 at 500 kHz,
   and code 9 leaves +0.61 steps (trim_residual). In a copy of the run with its waveforms written
   out, the trial that both searches decide differently starts with the output at the top rail and
   o1 at 0.30 V. The output falls slowly and crosses the comparator's trip 150 us into the bit at
@@ -406,8 +409,9 @@ All runs are schematic runs at tt unless a corner is named.
   region in 10 us instead of 20, but the output still crossed the trip 148 us into the bit at
   500 kHz and missed the end of the 1 MHz bit by 0.8 us. The approach through the linear region,
   where the Miller capacitance on o1 is about 8 pF, takes most of the decision. Not kept.
-- Not fixed in this revision. 200 clocks a bit, or a search clock of 500 kHz, would double the
-  search and the trimmed runs' CPU time.
+- Not fixed. 200 clocks a bit, or a search clock of 500 kHz, would double the search and the
+  trimmed runs' CPU time. On the present layout's thirty samples the two searches agree and the
+  residual lies within -0.48 to +0.41 steps.
 
 ## Wake-up on trimmed samples
 - Seen: in the full run after the offset fix, with a 3 nA Mdz, the wake-up row at the end of trimmed takes 30.3 to 36.5 us
@@ -432,16 +436,20 @@ All runs are schematic runs at tt unless a corner is named.
   convergence at abstol 1e-15 when the code lines switch.
 - Fix: Mdz is 0.15 um / 60 um (4.6 nA, a dead zone of 3 nA of clamp current), and in trimmed and
   wake the 0 V source feeds the reset switch through 10 ohm, so its branch current is no longer
-  pinned between two fixed voltages. The full run on this revision (`signoff sim
+  pinned between two fixed voltages. The full run of that revision (`signoff sim
   signoff/binzero.toml trimmed inject loop settle wake supply channel -j 8`, extracted) stopped no
   run. The thirty trimmed samples wake within 20.8 to 28.9 us except ss_cold sample 1 at 30.18 us,
   wake is 22.9 to 24.9 us and settle 224 to 235 us.
+- Not fixed: on the present layout's samples (the same command with `-j 7`, extracted) four of the
+  thirty trimmed samples wake in 30.5 to 31.7 us (tt sample 5, ss_cold samples 1, 3 and 7), all with
+  a negative residual (-0.20 to -0.45 steps); the others wake within 21.1 to 29.1 us, and wake is
+  23.0 to 24.9 us (wake_samples).
 
 ## channel_step without a figure
 - Seen: in the full run of the revision before the offset fix the channel bench prints no
   step_settle at any corner. The current in the last 50 us lies 1.0 to 1.2 pA above the current
   before the step plus the 10 pA stepped, against a band of 1 pA (step_pa 11.01 at tt, 11.19 at
-  ss_cold, 11.09 at ff_hot). On this revision it lies 1.3 to 1.8 pA above (11.25, 11.29, 11.78).
+  ss_cold, 11.09 at ff_hot). On the present layout it lies 1.3 to 1.9 pA above (11.27, 11.31, 11.85).
 - Analysis (ff_hot, the revision with 60 fF at m, a copy of the channel deck with its waveforms
   written out): before the step the current is still falling from 997 pA to 987 pA in the 30 us
   after the integrator reset is released, and after the step it rises slowly by 1.2 pA while vint
@@ -481,10 +489,15 @@ All runs are schematic runs at tt unless a corner is named.
   and the other rows stay within a few tenths of their figures, except settle at ff_hot (238 us, 235
   before) and the stretch row ierr_1p at ff_hot (228 %, 200 before), which the buffer's larger
   current at Vsg = 0 raises (12.2 pA at the top of the swing, 8.5 before).
-- Five ss_cold mismatch samples of the loop deck on this revision give 45.0 to 52.4 deg at the bottom
-  of the swing at 100 nA, and none has a second unity crossing anywhere in the sweep, where one of
-  them had the resonance above 0 dB at 50 and 100 nA before. At ss, 70 C they give 46.7 to 50.2 deg.
-- Not fixed: at ff, 1.08 V, 70 C the bottom of the swing gives 44.9 deg (pm_100n_range).
+- Five ss_cold mismatch samples of the loop deck on that layout gave 45.0 to 52.4 deg at the bottom
+  of the swing at 100 nA, and none had a second unity crossing anywhere in the sweep, where one of
+  them had the resonance above 0 dB at 50 and 100 nA before. At ss, 70 C they gave 46.7 to 50.2 deg.
+  On the present layout, whose extracted netlist lists the devices in another order and so draws
+  other samples, the same five runs (a copy of the configuration with a five-sample row on
+  pm_100n, `--corner ss_cold`) give 45.4 to 54.0 deg at the bottom, but sample 4 has the
+  resonance above 0 dB at the top of the swing at 100 nA: one crossing, at 4.5 MHz, with 14.3 deg.
+  At ss, 70 C they give 46.5 to 52.2 deg at the bottom and no second crossing.
+- Not fixed: at ff, 1.08 V, 70 C the bottom of the swing gives 44.8 deg on the present layout (pm_100n_range).
 
 ## Loop margin at 100 nA on the fast process at 1.08 V
 - Seen: pm_100n_range gives 44.9 deg at ff, 1.08 V, 70 C with vint at the bottom of the swing (46.8
@@ -507,4 +520,20 @@ All runs are schematic runs at tt unless a corner is named.
   top of the swing. A self-cascode Mn1 (a deck of that leg alone at tt, ss and ff) cuts the drop to
   about 2 %, but raises the ss_cold bias by 15 to 19 % against tt, which lifts the ss_cold crossover
   towards the second stage's resonance, so it was not built.
-- Not fixed: listed as pm_100n_range, 44.9 deg.
+- Not fixed: listed as pm_100n_range, 44.8 deg on the present layout.
+
+## Latch-up spacing in the output stage's NMOS
+- Seen: a check of every part of the N+ active outside the n-well against the kit's LU.b rule (at
+  most 20 um to a substrate tie) found the middle 10.3 um of M12's active, near (75.9, -62.6), more
+  than 20 um from the ties at its ends. The kit's KLayout deck, which flags only an active region
+  that touches no enlarged tie, and the sign-off DRC both passed it.
+- Cause: M12 drawn as one active of sixteen 2 um fingers, 38.4 um long, with ties only at its ends.
+- Fix: M12 drawn as two actives of eight fingers with a substrate tie between them. The same check
+  finds no part of an N+ active beyond 20 um of a substrate tie, and no part of a P+ active in the
+  n-well beyond 20 um of a well tie (LU.a). DRC and LVS pass; the extracted out, ds, vb and nbias
+  gain 0.1 to 0.4 fF each, and the figures at the corners move by up to 3 us (settle) and 0.1 deg.
+- The extracted netlist now lists 121 of its 193 devices in other places, and the kit's mismatch
+  models draw in that order, so every mismatch run draws other samples. On them wake_samples
+  misses on four of thirty trimmed samples (entry on the wake-up of trimmed samples),
+  trim_residual is met, and one of five ss_cold samples of the loop deck has 14.3 deg at 100 nA
+  (entry on the loop margin at 100 nA at the bottom of the swing).
