@@ -103,10 +103,10 @@ pending list, which `make test` prints at its end.
 
 `make test` is what CI runs through `.ci/run`, which installs what the build needs, builds the
 logic's co-simulation library and the layout from source and then calls `make test`.
-Its time is printed at its end. The clean-clone run of this revision took 30 minutes on 8 cores and
-233 CPU-minutes (175 CPU-minutes on the previous layout, whose mismatch runs drew other samples),
-far more than the 150 CPU-minutes that CI aims at, so a 2-core machine needs about 120 minutes and
-may reach CI's stop there. The slowest runs are the trimmed samples at tt, 5 to 16 minutes each.
+Its time is printed at its end. The clean-clone run of this revision took 30 minutes 9 seconds on 8
+cores, just over the 30 minutes that CI aims at, and 233 CPU-minutes (175 CPU-minutes on the
+previous layout, whose mismatch runs drew other samples), far more than the 150 CPU-minutes that CI
+aims at, so a 2-core machine needs about 120 minutes and may reach CI's stop there. The slowest runs are the trimmed samples at tt, 5 to 16 minutes each.
 The two sign-off runs go side by side. The channel's benches alone (the run that the results above
 come from) took 31 minutes on 7 cores and 217 CPU-minutes, most of it in the thirty runs of
 trimmed, each with two searches of about 520 clocks. The loop's supply and temperature row

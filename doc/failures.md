@@ -531,7 +531,8 @@ All runs are schematic runs at tt unless a corner is named.
 - Fix: M12 drawn as two actives of eight fingers with a substrate tie between them. The same check
   finds no part of an N+ active beyond 20 um of a substrate tie, and no part of a P+ active in the
   n-well beyond 20 um of a well tie (LU.a). DRC and LVS pass; the extracted out, ds, vb and nbias
-  gain 0.1 to 0.4 fF each, and the figures at the corners move by up to 3 us (settle) and 0.1 deg.
+  gain 0.1 to 0.4 fF each, and the figures at the corners move by about 3 us (settle,
+  227 to 230 us at tt) and 0.1 deg.
 - The extracted netlist now lists 121 of its 193 devices in other places, and the kit's mismatch
   models draw in that order, so every mismatch run draws other samples. On them wake_samples
   misses on four of thirty trimmed samples (entry on the wake-up of trimmed samples),
